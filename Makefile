@@ -1,0 +1,41 @@
+# keivo first pipeline stage
+
+CORNER ?= tt
+RANGE ?= fast
+VDD ?=
+TEMP ?=
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+
+fast_range_fast := 1
+fast_range_slow := 0
+FAST_RANGE := $(fast_range_$(RANGE))
+SIM_TAG := $(CORNER)_$(RANGE)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
+SIM_AT := --at fast_range=$(FAST_RANGE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all build sim test signoff clean
+
+all: build
+
+build: build/rtl/dither_lfsr.vvp
+
+build/rtl/dither_lfsr.vvp: rtl/dither_lfsr.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+# Whole stage in ngspice: full-scale sine in, code, dither and residue out.
+sim: build
+	@test -n "$(FAST_RANGE)" || { echo "RANGE must be fast or slow"; exit 2; }
+	signoff sim signoff/keivo.toml stage --corner $(CORNER) $(SIM_AT) --out build/sim/$(SIM_TAG) -j 1
+	@mkdir -p build/sim
+	cp build/sim/$(SIM_TAG)/spec/stage/*/conversions.csv build/sim/stage_$(SIM_TAG).csv
+	@echo "conversions in build/sim/stage_$(SIM_TAG).csv"
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/keivo.toml -j $(JOBS)
+
+clean:
+	rm -rf build

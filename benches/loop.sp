@@ -1,0 +1,132 @@
+keivo MDAC in PH2: differential and common-mode loop gain
+
+* CONDITIONS
+.param fast_range=1
+
+* SUPPLIES AND REFERENCES
+vdd VDD 0 {vdd}
+vrefp REFPS 0 0.8
+rrefp REFPS REFP 5
+vrefn REFNS 0 0.3
+rrefn REFNS REFN 5
+vvcm VCMS 0 0.55
+rvcm VCMS VCM 20
+vvcmi VCMIS 0 0.25
+rvcmi VCMIS VCMI 20
+iref VDD IREF 10u
+vfast FAST 0 {fast_range*vdd}
+
+* PHASES HELD IN PH2
+vph1 PH1 0 0
+vph1e PH1E 0 0
+vph2 PH2 0 {vdd}
+vdacen DACEN 0 {vdd}
+vgatep GATEP 0 0
+vgaten GATEN 0 0
+rinp VCMS INP 25
+rinn VCMS INN 25
+
+* CODE AND DITHER
+* Mid-scale code (k = 0), dither units held at VCM.
+vd0 D0 0 {vdd}
+vd1 D1 0 {vdd}
+vd2 D2 0 {vdd}
+vd3 D3 0 {vdd}
+vd4 D4 0 0
+vd5 D5 0 0
+vd6 D6 0 0
+vd7 D7 0 0
+vdither DITHER 0 0
+vdithen DITHER_EN 0 0
+
+* BIAS AND MDAC
+xbias IREF FAST BP BPC BNC BN BCM BIASP VDD 0 bias
+xdut INP INN GATEP GATEN OUTP OUTN FBP FBN CMO CMI D0 D1 D2 D3 D4 D5 D6 D7
++ DITHER DITHER_EN PH1 PH1E PH2 DACEN REFP REFN VCM VCMI BP BPC BNC BN BCM VDD 0 mdac
+
+* NEXT STAGE
+rlp OUTP LP 100
+xclp LP 0 cap_cmim w=16.28u l=16.28u
+rln OUTN LN 100
+xcln LN 0 cap_cmim w=16.28u l=16.28u
+
+* DC LEVELS OF THE FLOATING NODES
+* In PH2 the summing nodes hold the charge left by the PH1 reset to VCMI, and CMO sits
+* at BCM + (output common mode - VCM) once the refresh capacitors have settled. Neither
+* has a DC path here, so the bench gives each its settled level through 10 Mohm. With
+* 1.5 pF on a summing node and 0.5 pF on CMO the corners lie below 35 kHz, three decades
+* under either crossover. The summing nodes go to VCMI alone (no DC feedback), so the
+* differential operating point is the offset-free one that the PH1 reset leaves.
+rsump xdut.sum_p VCMIS 10meg
+rsumn xdut.sum_n VCMIS 10meg
+bcmo CMOS 0 v=v(BCM) - v(VCM) + 0.5*(v(OUTP) + v(OUTN))
+rcmo CMOS CMO 10meg
+
+* LOOP BREAKS
+* Middlebrook's voltage and current injection at FBP/FBN and at CMO/CMI. Both are exact
+* with the real loading on each side, which matters at CMI, where the gate load of the
+* second-stage PMOS is larger than the CMFB source.
+vyp OUTP MP 0
+vxp MP FBP 0 ac 0
+izp 0 MP 0 ac 0
+vyn OUTN MN 0
+vxn MN FBN 0 ac 0
+izn 0 MN 0 ac 0
+vyc CMO MC 0
+vxc MC CMI 0 ac 0
+izc 0 MC 0 ac 0
+
+.control
+op
+
+* DIFFERENTIAL, VOLTAGE INJECTION
+alter vxp ac = 0.5
+alter vxn ac = -0.5
+ac dec 40 100 10g
+let tv = -(v(outp) - v(outn))/(v(fbp) - v(fbn))
+let aota = db((v(outp) - v(outn))/(v(xdut.sum_p) - v(xdut.sum_n)))
+meas ac a0 find aota at=100
+
+* DIFFERENTIAL, CURRENT INJECTION
+alter vxp ac = 0
+alter vxn ac = 0
+alter izp ac = 0.5
+alter izn ac = -0.5
+ac dec 40 100 10g
+let ti = -(i(vyp) - i(vyn))/(i(vxp) - i(vxn))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tdb=0 fall=last
+meas ac phu find tph when tdb=0 fall=last
+let pm = 180 + phu
+let ugf = fu/1e6
+
+* COMMON MODE, VOLTAGE INJECTION
+alter izp ac = 0
+alter izn ac = 0
+alter vxc ac = 1
+ac dec 40 100 10g
+let tvc = -v(cmo)/v(cmi)
+
+* COMMON MODE, CURRENT INJECTION
+alter vxc ac = 0
+alter izc ac = 1
+ac dec 40 100 10g
+let tic = -i(vyc)/i(vxc)
+let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+let tcdb = db(tc)
+let tcph = 180/pi*cph(tc)
+meas ac fuc when tcdb=0 fall=last
+meas ac phuc find tcph when tcdb=0 fall=last
+let cmpm = 180 + phuc
+
+* FIGURES
+let gain = ac1.a0
+echo "pm_deg = $&ac2.pm"
+echo "cm_pm_deg = $&cmpm"
+echo "ugf_mhz = $&ac2.ugf"
+echo "dc_gain_db = $&gain"
+.endc
+
+.end

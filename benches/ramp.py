@@ -1,0 +1,29 @@
+"""Figures of the ramp bench: interstage gain and the straight-line error of each flash segment."""
+
+import os
+from pathlib import Path
+
+import linefit
+import record
+import wrdata
+
+CODES = [f"v(d{index})" for index in range(8)]
+# The next stage samples on its own early phase, 0.3 ns ahead of the end of PH2.
+LEAD = 0.3e-9
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    count = 128 if float(os.environ["SIGNOFF_FAST_RANGE"]) > 0.5 else 64
+    data = wrdata.read(folder / "ramp.dat")
+    conversion = record.conversions(data, vdd, count, CODES, ("v(lp)", "v(ln)"), lead=LEAD)
+    vin = record.at(data["time"], data["v(inps)"] - data["v(inns)"], conversion["taken"])
+    gain, error, worst = linefit.ramp_fit(vin, conversion["code"], conversion["residue"])
+    wrdata.figure("gain", gain)
+    wrdata.figure("line_error_mv", error * 1e3)
+    wrdata.figure("worst_code", worst)
+
+
+if __name__ == "__main__":
+    main()

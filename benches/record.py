@@ -1,0 +1,70 @@
+"""Conversion records and power from stage waveforms."""
+
+import numpy as np
+
+from sndr import RecordError
+
+
+def crossings(time, wave, level, falling=True):
+    """Times at which the wave crosses the level, by linear interpolation."""
+    above = wave > level
+    index = np.flatnonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def at(time, wave, moments):
+    return np.interp(moments, time, wave)
+
+
+def conversions(data, vdd, count, code_names, residue_pair, dither=None, enable=None, lead=0.0):
+    """The last `count` conversions: code k, dither bit r and residue.
+
+    A conversion ends at the falling edge of PH2. The next stage samples the
+    residue `lead` seconds before it, on its own early phase, while the code is
+    held. Its dither bit is the one latched when the sample was taken, at the
+    falling edge of PH1E in the same cycle.
+    """
+    time = data["time"]
+    ends = crossings(time, data["v(xdut.ph2)"], vdd / 2)
+    samples = crossings(time, data["v(xdut.ph1e)"], vdd / 2)
+    if ends.size < count + 1:
+        raise RecordError(f"{ends.size} conversions where {count + 1} were needed")
+    ends = ends[-count:]
+    taken = np.array([samples[samples < end][-1] if np.any(samples < end) else np.nan for end in ends])
+    if not np.all(np.isfinite(taken)):
+        raise RecordError("a conversion has no sampling edge before it")
+
+    read = ends - lead
+    high = np.array([at(time, data[name], read) > vdd / 2 for name in code_names])
+    code = high.sum(axis=0) - len(code_names) // 2
+    positive, negative = residue_pair
+    residue = at(time, data[positive], read) - at(time, data[negative], read)
+    bit = np.zeros(count)
+    if dither is not None:
+        bit = np.where(at(time, data[dither], taken) > vdd / 2, 1.0, -1.0)
+        if enable is not None:
+            bit = np.where(at(time, data[enable], taken) > vdd / 2, bit, 0.0)
+    return {"code": code, "dither": bit, "residue": residue, "start": 2 * ends[0] - ends[1], "end": ends[-1], "taken": taken}
+
+
+def average_power(data, start, end, supplies, currents=()):
+    """Average power in W delivered over [start, end].
+
+    supplies: (current vector, source volts) pairs for voltage sources, whose
+    current ngspice counts into the positive node, so the power delivered is
+    -V I. Each source is counted by the magnitude of its average, so a
+    reference that sinks charge costs power as one that sources it.
+    currents: (node voltage vector, amps) pairs for current sources feeding a node.
+    """
+    time = data["time"]
+    inside = (time >= start) & (time <= end)
+    if end <= start or np.count_nonzero(inside) < 10:
+        raise RecordError("the power window holds too few points")
+    span = time[inside]
+    total = 0.0
+    for name, volts in supplies:
+        total += abs(-volts * np.trapezoid(data[name][inside], span) / (span[-1] - span[0]))
+    for name, amps in currents:
+        total += abs(amps * np.trapezoid(data[name][inside], span) / (span[-1] - span[0]))
+    return total

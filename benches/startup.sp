@@ -1,0 +1,55 @@
+keivo stage: power-up from a supply ramp with the clock running
+
+.include ../cells/flash.spice
+.include ../cells/stage.spice
+
+* CONDITIONS
+.param fast_range=1
+.param tclk={fast_range > 0.5 ? 50n : 200n}
+.param tramp=100n
+.param tstop={tramp+2u}
+
+* SUPPLIES
+* VDD ramps from zero; the clock and references are already there.
+vdd VDD 0 pwl(0 0 {tramp} {vdd})
+vdrv VDRV 0 {vdd}
+
+* REFERENCES
+vrefp REFPS 0 0.8
+rrefp REFPS REFP 5
+vrefn REFNS 0 0.3
+rrefn REFNS REFN 5
+vvcm VCMS 0 0.55
+rvcm VCMS VCM 20
+vvcmi VCMIS 0 0.25
+rvcmi VCMIS VCMI 20
+iref VDRV IREF 10u
+
+* INPUT AT MID-SCALE
+rsp VCMS INP 25
+rsn VCMS INN 25
+
+* CLOCK, RANGE, DITHER OFF
+vclk CLKS 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
+rclk CLKS CLK 50
+vfast FASTS 0 pwl(0 0 {tramp} {fast_range*vdd})
+rfast FASTS FAST 1k
+rdith DITHER 0 1k
+rden DITHER_EN 0 1k
+
+* STAGE
+xdut INP INN CLK FAST DITHER DITHER_EN REFP REFN VCM VCMI IREF OUTP OUTN
++ D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 stage
+
+* NEXT STAGE
+rlp OUTP LP 100
+xclp LP 0 cap_cmim w=16.28u l=16.28u
+rln OUTN LN 100
+xcln LN 0 cap_cmim w=16.28u l=16.28u
+
+.tran {tclk/500} {tstop} 0 {tclk/500}
+.save v(lp) v(ln) v(xdut.ph2)
+.meas tran cm_error_mv find par('1000*abs((v(lp)+v(ln))/2-0.55)') when v(xdut.ph2)={vdd/2} fall=last
+.meas tran diff_mv find par('1000*(v(lp)-v(ln))') when v(xdut.ph2)={vdd/2} fall=last
+
+.end

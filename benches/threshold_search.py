@@ -1,0 +1,53 @@
+"""Successive-approximation search for comparator thresholds."""
+
+import numpy as np
+
+
+class DecisionError(ValueError):
+    pass
+
+
+def decision(level, vdd):
+    """A comparator output as True (high) or False (low); a level between the rails is an error."""
+    level = float(level)
+    if not np.isfinite(level):
+        raise DecisionError(f"output level {level} is not finite")
+    if level > 0.7 * vdd:
+        return True
+    if level < 0.3 * vdd:
+        return False
+    raise DecisionError(f"output level {level:.3f} V is neither high nor low at vdd = {vdd} V")
+
+
+def search(decide, low, high, steps):
+    """Thresholds of several comparators at once, by bisection.
+
+    decide(inputs) returns, for each input, True when that comparator's output
+    is high, which means the input lies above its threshold. Each comparator
+    has its own window [low, high]. After the given number of steps every
+    window has shrunk by 2**steps, and its middle is returned.
+    """
+    low = np.array(low, dtype=float, ndmin=1)
+    high = np.array(high, dtype=float, ndmin=1)
+    if low.shape != high.shape or np.any(high <= low):
+        raise ValueError("each window needs low < high")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        answer = decide(middle.copy())
+        if answer is None:
+            raise DecisionError("no decisions returned")
+        answer = np.asarray(answer)
+        if answer.shape != middle.shape or answer.dtype != bool:
+            raise DecisionError(f"expected {middle.size} booleans, got {answer!r}")
+        high = np.where(answer, middle, high)
+        low = np.where(answer, low, middle)
+    return (low + high) / 2
+
+
+def worst_error(measured, ideal):
+    """Index and size of the largest |measured - ideal|, and every signed error."""
+    errors = np.asarray(measured, dtype=float) - np.asarray(ideal, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise DecisionError(f"thresholds not all measured: {measured!r}")
+    index = int(np.argmax(np.abs(errors)))
+    return index, float(abs(errors[index])), errors

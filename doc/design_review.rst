@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it,
+each working concrete failing cases by hand. A second reading of the plan added
+three cases (S1 to S3). Every case below was checked against the plan and the
+plan carries its fix. No requirement was eased.
+
+The covering runs are signoff runs of ``signoff/keivo.toml`` unless named
+otherwise. Figures from them are listed in the README with the run that made
+them.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The code is held until the next LATCH, so DAC drivers gated by PH2
+       alone first switch to the stale code; the OTA runs to a rail and a
+       code-dependent error of about 1.5 mV is left at ss. Units that change
+       code also short REFP to REFN for a moment.
+     - blocks stage_corners
+     - DACEN from the phase generator after the slowest regeneration; both
+       DAC switches of a unit stay open until DACEN.
+     - stage_corners at ss in the fast range; row dac_gating counts DAC
+       switch gates driven on between PH2 and DACEN in every stage run.
+   * - R2
+     - A 4:1 drop of preamp current into fixed loads either halves the
+       slow-range preamp gain (threshold sigma near 8 mV) or drives the
+       fast-range preamp pair into triode; the latch input level then moves
+       over 0.19 to 0.82 V.
+     - blocks flash_threshold
+     - FAST switches the rppd preamp loads from R to 4R so that I R and the
+       gain hold; the latch input pair is chosen for that level.
+     - flash_threshold, both ranges, every corner, 5 mismatch samples.
+   * - R3
+     - Rebuilding 64 transistor samples with G = 4 gives 54.4 dB at G = 3.95
+       and 45 dB at 3.85, because GEC needs millions of samples.
+     - blocks stage rows
+     - The stage bench fits the rebuild gain with a sine at the known
+       frequency by linear least squares, as a stand-in for converged GEC,
+       and prints the fitted gain.
+     - stage_typical, stage_corners; tests/test_sndr.py on records with a
+       known gain, error and dither.
+   * - R4
+     - The residue carries -G r Vref/16, so the dither correlation is -32 G
+       codes; dividing by +32 G inverts the rescaled residue.
+     - minor
+     - One sign convention, -32 G, for logic, model and tests.
+     - Not covered yet: the GEC logic and its bench are not built (pending).
+   * - R5
+     - The worst residue left out dynamic flash error and MDAC offset; with
+       them the residue reaches 502 mV and the OTA swings 0.25 V a side.
+     - costs margin
+     - Input-referred range budget (18 mV static, 5 mV dynamic, 3 mV offset)
+       and headroom at +-0.25 V a side.
+     - interstage_gain and residue_linearity at ss; stage_corners; row
+       ota_offset (5 mismatch samples).
+   * - R6
+     - In PH1 only the output short opposes the open-loop OTA, so its offset
+       times about 30 reaches the residue through Cf; at ss the short at
+       0.55 V is almost off.
+     - blocks stage_corners
+     - Cf output plates reset to VCM in PH1 and joined to the outputs by
+       series switches in PH2; switches near VCM long-channel or
+       complementary, sized at ss.
+     - stage_corners and interstage_gain at ss; startup.
+   * - R7
+     - The GEC logic never saw DITHER_EN; with the dither off its estimate
+       divides by almost zero, reset to zero divides by zero, and an LFSR
+       reset to zero sticks.
+     - blocks gec_reset
+     - DITHER_EN goes to the GEC logic, which holds and clears while the
+       dither is off; reset loads the ideal gain and a nonzero seed.
+     - Not covered yet: the GEC logic is not built (pending). The PN
+       generator that it will use already resets to a nonzero seed.
+   * - R8
+     - At ff, 1.32 V, full scale, the boosted gate reaches about 2 V; a single
+       discharge device would hold 2 V and a PMOS with its well at VDD would
+       dump the boost charge.
+     - costs margin (lifetime)
+     - Discharge cascode with its gate at VDD, PMOS wells on the boosted
+       plate, 1.5 V stress limit with a 10% overrange input.
+     - Row device_stress, the worst voltage across the boosted-path devices
+       in every stage run, two overrange cycles ahead of the sine.
+   * - R9
+     - With a passive CMFB, CMI on the first-stage devices closes a positive
+       loop and the outputs lock to a rail at power-up.
+     - blocks startup
+     - CMI drives the second-stage PMOS loads.
+     - cm_phase_margin and startup, both ranges, every corner.
+   * - R10
+     - The noise budget left out the summing-node parasitic, the second stage
+       and a realistic gamma of the folded-cascode sinks; the total reached
+       171 to 180 uV.
+     - blocks input_noise
+     - Cc = 0.9 pF and a 560 uA first stage (140 uA slow); the budget carries
+       Cp, the second stage and the capacitor corner.
+     - input_noise at 105 C, every corner, both ranges, each term printed.
+   * - R11
+     - A slow-ramp threshold search resolves only +-11 mV in its time; 2 mV
+       steps would take 500 CPU minutes for the row.
+     - blocks flash_threshold in CI
+     - All eight thresholds found together by successive approximation with
+       alterparam and reset, 0.5 mV in ten steps.
+     - flash_threshold run time printed as thresholds.seconds;
+       tests/test_thresholds.py on a known step.
+   * - R12
+     - The CI estimate left out faults, the mdac configuration, slow-range
+       run lengths and start-up; the total was near 290 CPU minutes.
+     - blocks the CI aim
+     - Faults aimed at short rows only; 64-sample slow ramp; slow runs
+       budgeted at their length.
+     - CI wall time and bench minutes recorded in the README.
+   * - S1
+     - Nothing set the common mode of the OTA's first-stage outputs: CMI
+       drives only the second-stage loads, so a 1% mismatch between the fold
+       sinks and sources moves the second-stage gates by about 0.2 V and
+       their current collapses or doubles. Nominal runs hide it.
+     - blocks every OTA row on real parts
+     - A local first-stage common-mode loop: part of each NMOS sink is split
+       in two devices gated by the two first-stage outputs, so a common-mode
+       rise is pulled back and a differential signal cancels.
+     - Rows ota_stage2_current and ota_offset, 5 mismatch samples, every
+       corner, both ranges.
+   * - S2
+     - Gain, linearity and common-mode margin bind the extracted core, but
+       the ramp and loop rows of the keivo configuration simulate the
+       schematic; 9 fF of wiring across each Cf would move the gain from
+       3.95 to 3.83 unseen.
+     - blocks interstage_gain on silicon
+     - Once mdac is drawn, its entry gets its layout, the ramp and loop
+       benches simulate its extracted netlist at every corner, and a missing
+       extraction fails.
+     - Not built yet: the mdac layout is pending, and the rows run on the
+       schematic until then.
+   * - S3
+     - DITHER drives the dither switches through PH2 with no latch; the GEC
+       logic launches the next bit at the edge that ends PH2, before the
+       phase generator lowers PH2, and 0.1 ns of overlap costs about 10 mV
+       at the residue.
+     - blocks stage rows in the whole converter
+     - DITHER and DITHER_EN are latched inside mdac, transparent only while
+       PH1 is high. A bit launched at the rising CLK edge belongs to the
+       sample taken in that PH1; it must be valid from the rising CLK edge
+       plus the launch delay until PH1 falls.
+     - stage_typical and stage_corners, with the PN generator launching each
+       bit 10 ps after the rising CLK edge through a real driver, while PH2
+       is still high.

@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+import record
+from sndr import RecordError
+
+VDD = 1.2
+
+
+def clocked(count=6, period=50e-9, step=0.1e-9):
+    """Waveforms of a few conversions whose codes, dither bits and residues are known."""
+    time = np.arange(0, (count + 0.5) * period, step)
+    phase = (time % period) / period
+    data = {"time": time,
+            "v(xdut.ph1e)": np.where(phase < 0.47, VDD, 0.0),
+            "v(xdut.ph2)": np.where((phase > 0.5) & (phase < 0.98), VDD, 0.0)}
+    cycle = np.floor(time / period)
+    levels = np.array([1, 3, 5, 7, 2, 6, 4, 0])[:count]
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0])[:count]
+    held = levels[cycle.astype(int).clip(0, count - 1)]
+    for index in range(8):
+        data[f"v(d{index})"] = np.where(held > index, VDD, 0.0)
+    data["v(dither)"] = np.where(bits[cycle.astype(int).clip(0, count - 1)] > 0, VDD, 0.0)
+    data["v(dither_en)"] = np.full_like(time, VDD)
+    data["v(lp)"] = 0.55 + 0.01 * cycle
+    data["v(ln)"] = 0.55 - 0.01 * cycle
+    return data, levels - 4, np.where(bits > 0, 1.0, -1.0)
+
+
+def test_codes_bits_and_residues():
+    data, codes, bits = clocked()
+    names = [f"v(d{index})" for index in range(8)]
+    found = record.conversions(data, VDD, 5, names, ("v(lp)", "v(ln)"), "v(dither)", "v(dither_en)")
+    # the last five of six conversions
+    assert list(found["code"]) == list(codes[1:])
+    assert list(found["dither"]) == list(bits[1:])
+    assert found["residue"] == pytest.approx(0.02 * np.arange(1, 6), abs=1e-9)
+
+
+def test_dither_off_gives_zero():
+    data, _, _ = clocked()
+    data["v(dither_en)"][:] = 0
+    names = [f"v(d{index})" for index in range(8)]
+    found = record.conversions(data, VDD, 5, names, ("v(lp)", "v(ln)"), "v(dither)", "v(dither_en)")
+    assert not np.any(found["dither"])
+
+
+def test_too_short_fails():
+    data, _, _ = clocked()
+    names = [f"v(d{index})" for index in range(8)]
+    with pytest.raises(RecordError):
+        record.conversions(data, VDD, 6, names, ("v(lp)", "v(ln)"))
+
+
+def test_falling_and_rising_crossings():
+    time = np.linspace(0, 4, 401)
+    wave = np.sin(np.pi * time)
+    assert record.crossings(time, wave, 0.5, falling=True) == pytest.approx([5 / 6, 2 + 5 / 6], abs=1e-3)
+    assert record.crossings(time, wave, 0.5, falling=False) == pytest.approx([1 / 6, 2 + 1 / 6], abs=1e-3)
+
+
+def test_power_of_known_currents():
+    time = np.linspace(0, 1e-6, 1001)
+    data = {"time": time,
+            "i(vdd)": np.where(time < 0.5e-6, -2e-3, -1e-3),  # ngspice counts current into the positive node
+            "i(vrefn)": np.full_like(time, 1e-4),             # a reference that sinks
+            "v(iref)": np.full_like(time, 0.5)}
+    power = record.average_power(data, 0, 1e-6, [("i(vdd)", 1.2), ("i(vrefn)", 0.3)], [("v(iref)", 10e-6)])
+    assert power == pytest.approx(1.2 * 1.5e-3 + 0.3 * 1e-4 + 0.5 * 10e-6, rel=1e-3)
+
+
+def test_power_window_must_hold_points():
+    time = np.linspace(0, 1e-6, 101)
+    data = {"time": time, "i(vdd)": np.full_like(time, -1e-3)}
+    with pytest.raises(RecordError):
+        record.average_power(data, 0.5e-6, 0.5e-6, [("i(vdd)", 1.2)])
