@@ -53,7 +53,8 @@ xclp LP 0 cap_cmim w=16.28u l=16.28u
 rln OUTN LN 100
 xcln LN 0 cap_cmim w=16.28u l=16.28u
 
-.tran {tclk/1000} {tstop} 0 {tclk/1000}
+* The clocked stage has no meaningful DC point, so it starts cold and settles in the warm-up cycles.
+.tran {tclk/200} {tstop} 0 {tclk/50} uic
 .save v(lp) v(ln) v(inps) v(inns) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xdut.ph1e) v(xdut.ph2)
 
 .control

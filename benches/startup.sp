@@ -47,9 +47,14 @@ xclp LP 0 cap_cmim w=16.28u l=16.28u
 rln OUTN LN 100
 xcln LN 0 cap_cmim w=16.28u l=16.28u
 
-.tran {tclk/500} {tstop} 0 {tclk/500}
+.tran {tclk/200} {tstop} 0 {tclk/50}
 .save v(lp) v(ln) v(xdut.ph2)
-.meas tran cm_error_mv find par('1000*abs((v(lp)+v(ln))/2-0.55)') when v(xdut.ph2)={vdd/2} fall=last
-.meas tran diff_mv find par('1000*(v(lp)-v(ln))') when v(xdut.ph2)={vdd/2} fall=last
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.dat v(lp) v(ln) v(xdut.ph2)
+.endc
 
 .end

@@ -1,5 +1,3 @@
-"""Successive-approximation search for comparator thresholds."""
-
 import numpy as np
 
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Flash thresholds of one mismatch sample, found by successive approximation in one ngspice session."""
-
 import ctypes
 import os
 import re
@@ -105,6 +103,17 @@ def deck(header, netlist, fast):
     return "\n".join(lines)
 
 
+def start_up():
+    """The start-up lines that ngspice itself would read. The shared library ignores SPICE_USERINIT_DIR."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if folder and Path(folder, ".spiceinit").is_file():
+        lines = Path(folder, ".spiceinit").read_text().splitlines()
+    else:
+        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+        lines = ["set num_threads=1", *(f"osdi {path}" for path in sorted(models.glob("*.osdi")))]
+    return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
 class VectorInfo(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
@@ -129,6 +138,8 @@ class Session:
         pointers = [ctypes.cast(callback, ctypes.c_void_p) for callback in self.callbacks]
         if self.library.ngSpice_Init(*pointers, None, None, None, None) != 0:
             raise SimulationError("ngSpice_Init failed")
+        for line in start_up():
+            self.command(line)
 
     def _text(self, message, _ident, _user):
         line = message.decode(errors="replace")
@@ -174,7 +185,6 @@ def main():
     started = time.monotonic()
     try:
         session = Session(folder / "ngspice.log")
-        session.command("set num_threads=1")
         session.command(f"source {path}")
 
         def decide(inputs_mv):

@@ -1,5 +1,5 @@
 .subckt comparator INP INN GATEP GATEN TAPP TAPN VCMI PH1E PH2 LATCH FAST BIAS OUT VDD VSS
-* Junctions: ad = as = 0.29u*w, pd = ps = 2*(w + 0.29u) for each finger
+* Junctions: ad = as = 0.29u*w, pd = ps = 2*(w + ng*0.29u)
 
 * CLOCK INVERTERS
 xmph2p ph2b PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -27,13 +27,15 @@ xmtnn bottomn PH2 TAPN VSS sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u p
 xmtnp bottomn ph2b TAPN VDD sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * PREAMP
-xmtail tail BIAS VDD VDD sg13_lv_pmos w=2u l=1u m=6 ad=0.58p as=0.58p pd=4.58u ps=4.58u   ; 60 uA fast, 15 uA slow
+xmtail tail BIAS VDD VDD sg13_lv_pmos w=2u l=1u m=6 ad=0.58p as=0.58p pd=4.58u ps=4.58u   ; six units, 60 uA fast, 15 uA slow
 * The pair sits in its own well on the tail node to keep VSG low at VCMI = 0.25 V.
+* Wide and weakly inverted for a gain above 4 at ff, 105 C. Fingers stay at 10u, since
+* the models lose most of their current above about 15u a finger.
 xmpp prep topp tail tail sg13_lv_pmos w=40u l=0.3u ng=4 ad=11.6p as=11.6p pd=82.32u ps=82.32u
 xmpn pren topn tail tail sg13_lv_pmos w=40u l=0.3u ng=4 ad=11.6p as=11.6p pd=82.32u ps=82.32u
 
 * PREAMP LOADS
-* Four 13.5k units a side. FAST shorts the lower three, so I R stays near 0.4 V in both ranges.
+* Four 10k units a side. FAST shorts the lower three, so I R stays near 0.3 V in both ranges.
 xrp1 prep loadp1 VSS rppd w=0.5u l=19.4u
 xrp2 loadp1 loadp2 VSS rppd w=0.5u l=19.4u
 xrp3 loadp2 loadp3 VSS rppd w=0.5u l=19.4u
@@ -47,6 +49,7 @@ xmfn loadn1 FAST VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps
 
 * STRONGARM LATCH
 * PMOS input pair, since the preamp outputs sit near 0.3 V. Outputs reset low.
+* At ss, 1.08 V, -40 C, VDD is barely Vtn + Vtp, so regeneration near mid-rail is slow.
 xmlt ltail latchb VDD VDD sg13_lv_pmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u
 xml1 xa pren ltail VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xml2 xb prep ltail VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u

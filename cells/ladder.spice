@@ -17,6 +17,18 @@ xr14 T5P n14 VSS rppd w=2u l=3.6u
 xr15 n14 T7P VSS rppd w=2u l=3.6u
 xr16 T7P REFP VSS rppd w=2u l=3.6u
 
+* TAP DECOUPLING
+* 55 fF on each tap takes the first kick of the comparators. Without it, whole-stage
+* transients stopped at LATCH with a timestep too small on REFP or REFN.
+xct7n T7N VSS cap_cmim w=6u l=6u
+xct5n T5N VSS cap_cmim w=6u l=6u
+xct3n T3N VSS cap_cmim w=6u l=6u
+xct1n T1N VSS cap_cmim w=6u l=6u
+xct1p T1P VSS cap_cmim w=6u l=6u
+xct3p T3P VSS cap_cmim w=6u l=6u
+xct5p T5P VSS cap_cmim w=6u l=6u
+xct7p T7P VSS cap_cmim w=6u l=6u
+
 * WIRE LOADS
 xcw7n T7N VSS cparasitic c=3f
 xcw5n T5N VSS cparasitic c=3f

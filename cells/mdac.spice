@@ -112,9 +112,10 @@ xsample_n6 plate_n6 GATEN INN VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd
 xsample_n7 plate_n7 GATEN INN VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * TOP-PLATE SWITCHES
-* 40 um holds the top-plate time constant near 0.1 ns at ss, close to the flash front end.
-xtop_p sum_p PH1E VCMI VSS sg13_lv_nmos w=40u l=0.13u ad=11.6p as=11.6p pd=80.58u ps=80.58u
-xtop_n sum_n PH1E VCMI VSS sg13_lv_nmos w=40u l=0.13u ad=11.6p as=11.6p pd=80.58u ps=80.58u
+* 24 um keeps the top-plate time constant near 0.17 ns at ss, inside the 0.3 ns lead of
+* PH1E, and its junction and overlap stay off the summing node, where they cost noise.
+xtop_p sum_p PH1E VCMI VSS sg13_lv_nmos w=24u l=0.13u ad=6.96p as=6.96p pd=48.58u ps=48.58u
+xtop_n sum_n PH1E VCMI VSS sg13_lv_nmos w=24u l=0.13u ad=6.96p as=6.96p pd=48.58u ps=48.58u
 
 * DAC SWITCH DRIVERS
 * Both switches of a unit are held open until DACEN, because the code is stale

@@ -1,0 +1,30 @@
+"""Figures of the start-up bench: residue common mode at the last conversion."""
+
+import os
+from pathlib import Path
+
+import record
+import wrdata
+
+# The next stage samples on its own early phase, 0.3 ns ahead of the end of PH2.
+LEAD = 0.3e-9
+VCM = 0.55
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = wrdata.read(folder / "startup.dat", ["v(lp)", "v(ln)", "v(xdut.ph2)"])
+    ends = record.crossings(data["time"], data["v(xdut.ph2)"], vdd / 2)
+    if ends.size < 2:
+        raise record.RecordError("fewer than two conversions after the supply ramp")
+    moment = ends[-1] - LEAD
+    positive = record.at(data["time"], data["v(lp)"], moment)
+    negative = record.at(data["time"], data["v(ln)"], moment)
+    wrdata.figure("cm_error_mv", abs((positive + negative) / 2 - VCM) * 1e3)
+    wrdata.figure("diff_mv", (positive - negative) * 1e3)
+    wrdata.figure("last_conversion_us", ends[-1] * 1e6)
+
+
+if __name__ == "__main__":
+    main()

@@ -18,17 +18,15 @@ The second-stage NMOS and the first-stage common-mode devices moved together, so
 
 ## Result
 
-Loop testbench on the MDAC cell, feedback network and next stage as load:
+Loop testbench on the MDAC cell, feedback network and next stage as load, with the first stage since raised for noise (see the noise note):
 
 | Corner | Range | DC gain (dB) | Phase margin (deg) | Crossover (MHz) | CM phase margin (deg) |
 |---|---|---|---|---|---|
-| tt | fast | 74.9 | 73.6 | 56.2 | 113.6 |
-| tt | slow | 78.1 | 69.8 | 22.7 | 113.8 |
-| ss | fast | 73.6 | 75.3 | 56.7 | 110.9 |
-| ss | slow | 80.2 | 69.4 | 23.4 | 112.1 |
-| ff | fast | 71.8 | 68.7 | 53.6 | 114.7 |
-| ff | slow | 74.3 | 69.8 | 20.5 | 114.7 |
+| tt | fast | 74.2 | 79.8 | 67.9 | 112.5 |
+| tt | slow | 77.7 | 72.1 | 27.7 | 111.5 |
+| ss | fast | 72.9 | 82.5 | 64.7 | 107.8 |
+| ss | slow | 79.4 | 70.8 | 29.7 | 108.7 |
+| ff | fast | 71.5 | 73.8 | 63.5 | 113.5 |
+| ff | slow | 74.6 | 70.3 | 26.6 | 112.5 |
 
-The remaining margin is smallest at ss fast, where the PMOS cascode and source share 0.41 V below VDD, and at ff fast, where the NMOS sinks and cascode share O1.
-
-Note that the crossover of 54 to 57 MHz in the fast range is a closed-loop time constant of 2.8 to 3.0 ns, against the 2.5 ns of the settling budget. The phase margin leaves room to raise it.
+The smallest gain is at ff fast, where the NMOS sinks and cascode share O1 = 0.53 V and both sit within 0.04 V of saturation. The crossover in the fast range gives a closed-loop time constant of 2.35 ns at tt and 2.51 ns at ff.

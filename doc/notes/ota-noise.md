@@ -1,31 +1,46 @@
-# OTA noise (open)
+# OTA noise
 
-## Status
+## Design
 
-The noise testbench on the MDAC cell gives 175 to 196 uV at 105 C against the specification's 180 uV. The row is met at ss only, and missed by 2 to 4 uV at tt and by 14 to 16 uV at ff, where MIM is 10% low. The estimate is .noise on the MDAC held in PH2 plus sampled kT/C terms on the capacitors measured in the same netlist.
+The input-referred noise at 105 C is the sampled kT/C of the array plus the OTA noise integrated over the PH2 closed loop. For a Miller OTA the first-stage part is about 2kT n / (beta Cc G^2), where n is the total drain noise of the first stage over that of the input pair. It does not depend on gm1 once the crossover is fixed, so the only ways down are a larger Cc with gm1 raised in proportion, a smaller n and a larger beta (less Cp).
 
-| Corner, 105 C | Range | Cp (fF) | Sampling (uV) | Cf reset (uV) | Dither (uV) | OTA first stage (uV) | OTA second stage (uV) | Total (uV) |
+We measured the kit's drain noise at the operating point (PSP, 4kT gamma gm): gamma is 1.35 for the PMOS pair, 1.45 for the PMOS tail and sources, and about 0.77 for the NMOS sinks and cascodes. The PMOS sources are therefore the costliest devices per unit of gm.
+
+## What failed
+
+The first cut gave 175 to 196 uV against the specification's 180 uV, with 182 to 196 uV at tt and ff. At ff fast the first stage alone was 132 uV (input pair 88, PMOS sources 74, BN sinks 56, common-mode devices 28), with Cc = 0.9 pF, and Cp was 237 fF.
+
+## Fix
+
+- Cc went from 0.9 pF to 1.64 pF (33 um square).
+- The tail went from 14 to 42 fingers of the BP reference (920 uA fast at tt), so gm1 roughly doubles and the crossover in the fast range rises to 63 to 68 MHz.
+- The sources went from 7 to 13 fingers only, about 0.3 of the tail instead of 0.5. The sinks then carry 0.8 of the tail, which keeps the NMOS cascodes on for the largest PH2 step at the summing nodes (about 90 mV differential).
+- The input pair went from 8 to 10 fingers of 10 um by 0.2 um. More width would lower n but adds about 2 fF of Cp per micrometre, which costs more in beta and sampling noise than it saves.
+- The top-plate switches went from 40 um to 24 um, which removes about 15 fF of Cp.
+- The second stage went from 8 to 12 fingers and the loads from 24 to 40, which keeps the second pole well above the higher crossover.
+
+## Result
+
+Noise testbench at 105 C (signoff noise bench), after the fix:
+
+| Corner | Range | Cp (fF) | Sampling (uV) | Cf reset (uV) | Dither (uV) | OTA first stage (uV) | OTA second stage (uV) | Total (uV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | fast | 239 | 114.6 | 46.8 | 23.4 | 121.6 | 47.4 | 181.4 |
-| tt | slow | 216 | 113.9 | 46.7 | 23.4 | 127.1 | 43.1 | 183.6 |
-| ss | fast | 245 | 108.9 | 44.7 | 22.3 | 117.9 | 47.1 | 174.6 |
-| ss | slow | 223 | 108.3 | 44.6 | 22.3 | 123.7 | 42.3 | 176.9 |
-| ff | fast | 237 | 121.5 | 49.2 | 24.6 | 131.7 | 48.2 | 193.5 |
-| ff | slow | 214 | 120.7 | 49.2 | 24.6 | 136.8 | 44.1 | 195.6 |
+| tt | fast | 283 | 116.0 | 46.8 | 23.4 | 92.4 | 49.1 | 164.7 |
+| tt | slow | 261 | 115.3 | 46.7 | 23.4 | 95.9 | 44.2 | 164.8 |
+| ss | fast | 288 | 110.0 | 44.7 | 22.4 | 90.1 | 49.1 | 158.5 |
+| ss | slow | 266 | 109.4 | 44.6 | 22.3 | 92.0 | 43.8 | 157.7 |
+| ff | fast | 284 | 123.2 | 49.2 | 24.6 | 99.9 | 49.6 | 175.1 |
+| ff | slow | 261 | 122.4 | 49.2 | 24.6 | 101.5 | 45.2 | 174.2 |
 
-## Causes
+The margin at ff is 2.7%, short of the 5% we aimed at. Cp is larger than before (the wider, harder-driven pair), so the sampling term rose by 2 uV while the first stage fell by 32 uV.
 
-- The first stage is 118 to 137 uV against the 94 uV of the architecture's noise table. In the kit's PSP models the drain noise current of a PMOS is about 1.35 times 4kT gm (input pair) and 1.5 times (sources), where the table assumed a total excess factor of 2.1 for the whole stage. At ff, 105 C the kT/C terms and the second stage already take 142 uV, which leaves about 100 uV for the first stage at a total of 175 uV, and the input pair alone gives 88 uV.
-- Per device group at ff fast, 105 C, input-referred: input pair 88 uV, PMOS sources 74 uV, BN sinks 56 uV, common-mode devices 28 uV, NMOS cascodes 10 uV, PMOS loads 35 uV, second-stage NMOS 25 uV, nulling resistors 22 uV.
-- Cp measures 214 to 245 fF per summing node (OTA input pair, the top-plate switch and wiring), against 150 fF in the table, which raises the sampling term by about 3%.
+## Remaining options
 
-## Next steps
+- A 0.15 um input pair gave 170.6 uV at ff with a 75 MHz crossover, because its gate capacitance is 60 fF lower, but its offset doubled (see the pair-length note).
+- The second stage is now a quarter of the noise power at ff. Its largest parts are the PMOS loads (35 uV) and the nulling resistors (24 uV).
+- Degenerating the sources or sinks is not possible as the cell stands. The PMOS side has 0.41 V below VDD at ss fast and the NMOS side has O1 = 0.53 V at ff fast, and both stacks are already within 0.1 V of saturation there.
 
-- Source degeneration with rppd on the PMOS sources (and in the BP reference): about 0.1 V of drop would halve their noise current, which the source drains can afford at tt and ff but not easily at ss fast.
-- A larger Cc with a proportionally larger gm1 cuts the first-stage term as 1/sqrt(Cc), at the cost of first-stage current. This changes the architecture's budget and must go through review.
-- A smaller input pair (Cp) trades against gm1 per current.
-
-## Testbench faults found and fixed
+## Testbench faults found and fixed earlier
 
 - The testbench overwrote the .spiceinit that signoff leaves in the run folder, so the OSDI models were not loaded. It now keeps that file and only forces one thread.
 - wrdata writes a complex vector as two columns of the same name, and the reader kept the imaginary one (zero). Every written vector is now real.
