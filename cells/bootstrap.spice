@@ -16,9 +16,11 @@ xbottom bottom ph1_b VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58
 * The bottom plate is held at VSS until GATE has risen. Otherwise the charge
 * that GATE takes from the plate at the start of PH1 drives the bottom plate
 * below VSS, and the isolation gate follows it to 1.7 V under VDD.
-xsense_p gate_low discharge VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xsense_n gate_low discharge VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xhold bottom gate_low VSS VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* The hold device carries the whole GATE charging current at the start of PH1,
+* so it is wide enough to keep that undershoot near 60 mV at ff.
+xsense_p gate_low discharge VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xsense_n gate_low discharge VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xhold bottom gate_low VSS VSS sg13_lv_nmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 
 * GATE DRIVE IN PH1
 xisolate GATE isolate_gate top top sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
@@ -30,9 +32,12 @@ xrelease isolate_gate PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd
 xinput bottom GATE VIN VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 * GATE DISCHARGE IN PH2
-* The cascode at VDD splits the boosted GATE level between two devices.
-xcascode GATE VDD discharge VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xdischarge discharge ph1_b VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* The cascode at VDD splits the boosted GATE level between two devices. The
+* pull-down is kept weak against the cascode so that 'discharge' stays near VDD
+* minus a threshold while GATE is still boosted at the start of PH2. With equal
+* widths it fell to ground first and left 1.5 V across the cascode.
+xcascode GATE VDD discharge VSS sg13_lv_nmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u
+xdischarge discharge ph1_b VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * WIRE LOAD
 xwgate GATE VSS cparasitic c=40f

@@ -155,3 +155,57 @@ Findings
      - stage_typical and stage_corners, with the PN generator launching each
        bit 10 ps after the rising CLK edge through a real driver, while PH2
        is still high.
+
+Review of the changed plan
+--------------------------
+
+The changes of the first transistor cut (see the plan changes note) were given,
+with the specification and the plan, to a reviewer who had no part in them. The
+reviewer worked by hand and reported four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - P1
+     - At about 20 s a clock cycle, the six stage runs take 140 to 171 CPU
+       minutes and the six ramp runs 204 to 235; with start-up and the short
+       benches the total is 500 to 570 CPU minutes, 63 to 71 minutes on
+       8 cores against the 45-minute aim. Extracted ramps, once the core is
+       drawn, would add 200 to 350 CPU minutes.
+     - blocks the CI aim
+     - Not fixed in this cut. The CI wall time is recorded in the README. The
+       reviewer's proposal, a ramp bench on the MDAC alone with the code
+       driven through its own drivers, is the way planned for the extracted
+       core.
+     - CI wall time in the README.
+   * - P2
+     - The noise table counts the Cf reset and the dither units on top of the
+       summing-node kT/C, whose charge is frozen when PH1E opens; the two terms
+       are the Cf and Cd shares of it. The totals are 156 uV (tt) and
+       166 uV (ff), not 165 and 175.
+     - minor (conservative)
+     - Not changed: the noise bench keeps the plan's terms, so the row is
+       judged on the larger estimate. Cc and the first-stage current were
+       sized against it and can be revisited.
+     - input_noise, each term printed.
+   * - P3
+     - With beta = 0.161 a 2 mV OTA offset is 3.11 mV at the input, over the
+       3 mV of the range budget, and the line error from finite gain grows by
+       6%.
+     - costs margin
+     - The OTA offset row stays at +-2 mV; the larger Cp is the cause.
+     - ota_offset (5 samples); residue_linearity at every corner.
+   * - P4
+     - The reviewer took the sine to run during the two overrange cycles, so
+       that a boosted PH1 might miss its peak.
+     - none
+     - Not a fault: the sine starts after the warm-up, and the two overrange
+       cycles hold 0.825 V on one side and then on the other as DC levels
+       through a whole boosted PH1 each.
+     - device_stress.

@@ -74,3 +74,16 @@ def test_power_window_must_hold_points():
     data = {"time": time, "i(vdd)": np.full_like(time, -1e-3)}
     with pytest.raises(RecordError):
         record.average_power(data, 0.5e-6, 0.5e-6, [("i(vdd)", 1.2)])
+
+
+def test_lead_reads_before_the_edge():
+    data, _, _ = clocked()
+    # a 1 ns glitch on the residue right at the end of every PH2
+    phase = (data["time"] % 50e-9) / 50e-9
+    glitch = (phase > 0.975) & (phase < 0.985)
+    data["v(lp)"] = np.where(glitch, 0.9, data["v(lp)"])
+    names = [f"v(d{index})" for index in range(8)]
+    late = record.conversions(data, VDD, 5, names, ("v(lp)", "v(ln)"))
+    early = record.conversions(data, VDD, 5, names, ("v(lp)", "v(ln)"), lead=2e-9)
+    assert early["residue"] == pytest.approx(0.02 * np.arange(1, 6), abs=1e-9)
+    assert np.all(late["residue"] > 0.3)

@@ -1,0 +1,75 @@
+Changes to the plan
+===================
+
+The first transistor-level cut moved the plan in the places below. Each entry
+names the section of the keivo architecture that it changes, what it was, what
+it is now, and why. Figures are from signoff runs of the schematic at 105 C for
+noise and at the corner named otherwise; they are listed with their runs in the
+README.
+
+OTA and feedback network (Budgets: Gain, settling and stability; Noise; Power)
+-------------------------------------------------------------------------------
+
+* Summing-node parasitic Cp is 261 to 288 fF a side as drawn in the schematic
+  (OTA input pair of ten 10 um by 0.2 um fingers, 24 um top-plate switch, wire
+  estimate), not the 150 fF of the plan. The feedback factor is therefore
+  300 / (300 + 1200 + 75 + 285) = 0.161 rather than 0.17.
+* Cc is 1.64 pF rather than 0.9 pF. The kit's PMOS input pair shows about 1.35
+  to 1.5 times 4kT gm of drain noise, so the first-stage term of the noise
+  table, 2kT gamma n / (beta Cc G^2), only fits with a larger Cc.
+* To keep the fast-range crossover near 65 MHz with that Cc, the first stage
+  runs at about 1460 uA in the fast range (plan: 560 uA) and the second stage at
+  about 920 uA (plan: 600 uA). The OTA draws 2.38 mA fast and 0.62 mA slow at
+  tt, 2.86 and 0.74 mW. The fold sources carry about 0.3 of the tail current.
+* Measured loop: crossover 63.5 to 67.9 MHz fast (closed-loop time constant
+  2.34 to 2.51 ns) and 26.6 to 29.7 MHz slow; phase margin 70 to 83 degrees;
+  common-mode phase margin 108 to 114 degrees; DC gain 71.5 to 79.4 dB.
+* Noise at 105 C, tt fast: sampling on the summing node 116 uV, OTA first stage
+  92 uV, OTA second stage 49 uV, Cf reset 47 uV, dither units 23 uV, total
+  165 uV. The totals are 158 uV (ss), 165 uV (tt) and 175 uV (ff) against
+  180 uV.
+* A local common-mode loop sets the first-stage outputs: part of each NMOS sink
+  of the fold is split into two devices gated by the two first-stage outputs.
+  It is built from the same fingers as the second-stage NMOS, so the
+  second-stage current follows the fold (about 0.47 of the tail by design).
+* BNC comes from a replica of the second-stage NMOS, so that the fold's NMOS
+  cascode keeps its headroom when the first-stage output level moves with the
+  threshold (0.38 to 0.67 V over the corners).
+
+CMFB (Blocks)
+-------------
+
+* Refresh capacitors equal the sense capacitors (100 fF each), so each PH2
+  removes about half of a common-mode error; the slow range has only ten
+  cycles in the 2 us of the start-up row.
+
+MDAC timing and the dither (Timing; Stage ports; Blocks: mdac)
+--------------------------------------------------------------
+
+* DITHER and DITHER_EN are latched inside mdac by latches transparent while PH1
+  is high. A bit launched at the rising CLK edge belongs to the sample taken in
+  that PH1; it must be valid from its launch until PH1 falls, and it drives the
+  dither units through the following PH2 whatever DITHER does after that.
+* The Cf series switches (long NMOS with a PMOS) turn off while PH2 is still
+  above VDD/2, so the residue is valid until about 0.3 ns before the 50% point
+  of PH2's falling edge. The next stage samples on its own early phase at that
+  point, as this stage samples on PH1E 0.3 ns before PH1 falls. The benches
+  read the residue there.
+* The positive summing node drives the OTA's negative input and its Cf returns
+  to OUTP, since the non-flip-around array inverts.
+
+Flash (Blocks: ladder)
+----------------------
+
+* Each ladder tap is decoupled to VSS by a 55 fF MIM capacitor.
+
+Benches and CI time
+-------------------
+
+* A whole-stage transient costs about 20 seconds a clock cycle with the kit's
+  PSP models (about 740 transistors, gear integration at reltol 1e-3), so a
+  64-sample stage run takes about 24 minutes, not the 4.5 minutes of the plan.
+  The 128-sample ramp takes about twice that.
+* The clocked stage has no DC operating point that ngspice finds, so the stage
+  and ramp benches start cold (uic) and settle in six warm-up cycles, the first
+  two of them at a 10% overrange input for the device-stress figure.

@@ -27,3 +27,7 @@ Scratch start-up testbench: MDAC, bias and phase generator, the bootstrap replac
 In the slow range the error falls by a factor of about 0.56 a cycle and is within 20 mV after 5 to 7 cycles (1.1 to 1.5 us) at every corner run. In the fast range it settles within 0.5 us. The ff fast run at 25 fingers missed the 20 mV, so the loads went to 24 fingers and that run was repeated. The slow-range runs were not repeated with 24 fingers, which moves their steady error by about -4 mV, and tt fast, ss fast were not run.
 
 The project start-up testbench reads the common mode at the 50% point of the PH2 falling edge. In the scratch runs that instant falls inside the charge-injection step of the PH2 switches, which moves the reading by 25 to 80 mV (table). The next stage, sampling before PH2 falls, never sees that step.
+
+## Check after the noise changes
+
+With the OTA raised for noise (40 load fingers, 12 second-stage fingers), the stage start-up testbench at ff fast gives a residue common-mode error of 10.1 mV at the last conversion (2.08 us), read 0.3 ns before PH2 falls. The same testbench at tt fast stops at 0.75 us with 'timestep too small' on REFP, before the last conversion, so tt fast was checked on the scratch testbench above instead: -8.0 mV 1 ns before PH2 falls, within 2 mV of that from the second conversion sample (0.4 us) on. ss and both slow-range cases were not run after the change.

@@ -17,6 +17,19 @@ To split the sources we reran one sample (seed 4, tt, fast range) with mismatch 
 
 The draws differ between these runs, so the rows do not add exactly, but the latch clearly dominates. Its 2u x 0.13u cross-coupled NMOS alone has about 11 mV of pair offset, and only the product of attenuation and preamp gain (about 0.4 x 5.7 at tt) stands in front of it.
 
+## ff, 1.32 V, 105 C
+
+At ff the spread is about three times larger (sigma 8 to 19 mV per comparator in the fast range), and the worst of the five samples is 31.25 mV, over the specification's 25 mV. The same split at ff (seed 4, fast range, scratch runs with the 55 fF tap decoupling that the ladder has since gained) gave:
+
+| Mismatch on | Threshold errors, D0 to D7 (mV) |
+|---|---|
+| Latch and SR latch | 9.75, -8.25, -1.75, 6.25, 44.25, 4.75, 14.25, -1.75 |
+| Latch tail, cross-coupled pair, resets and SR latch, not the latch input pair | -2.25, -2.25, 0.25, 13.25, 2.25, 0.25, 1.25, 7.75 |
+| Preamp pair only | 0.25, -4.75, 0.25, -3.25, -2.75, -2.25, 0.25, 0.25 |
+
+So the latch input pair is the main source at ff, far beyond what its 8u x 0.13u area predicts from the preamp gain of 4.3 alone. At ff the latch inputs sit at 0.28 V with 1.3 V on the tail, so the pair is hard on and the decision is taken within tens of picoseconds, while the preamp outputs are still being kicked by the latch's gate capacitance through their 10k loads. Doubling the cross-coupled devices (4u x 0.2u NMOS, 6u x 0.2u PMOS) left the ff errors unchanged and slowed ss by 0.15 ns, so it was reverted. The run with mismatch on the latch input pair alone stopped on a time-step failure (see the note on time-step failures).
+
 ## Open
 
-The likely fixes are a larger sampling capacitor or a smaller pair, to raise the attenuation factor, and larger cross-coupled latch devices. Each costs speed at ss (see the note on latch speed) or input load on the bootstrap, so none has been made yet.
+- The ff row fails. The next step is to slow the latch integration at ff, for instance a smaller latch tail or a latch input pair biased at lower overdrive, and to isolate the preamp outputs from the latch kickback, while keeping the ss delay.
+- At tt the latch also dominates. A larger sampling capacitor or a smaller preamp pair would raise the attenuation factor, at the cost of input load on the bootstrap and of preamp gain at ff.

@@ -8,6 +8,10 @@ In the scratch threshold bench at ss, fast range, the T1P to T1N difference was 
 
 In the threshold bench each comparator sits near its own threshold, so its input plates barely move at PH2 and the tap charge is small. In the stage, all eight comparators see one input, and a tap can be kicked by the full difference between the input and the tap. The residue at LATCH then scales with that kick, and 3.5 time constants leave about 3% of it. This dynamic error has not been measured yet. It belongs to the stage bench and to the 5 mV dynamic flash budget.
 
+## Tap decoupling
+
+The taps now carry 55 fF of cap_cmim each, added against the whole-stage time-step failures at LATCH. The settling figures above were taken before that change and have not been repeated. The decoupling lowers the first kick but slows the slowest mode, roughly in proportion to the added 0.44 pF.
+
 ## Reference source resistance
 
 The bench feeds REFP and REFN through 5 ohm each. With 20 ohm the ladder current dropped 2.5 mV across the two resistors, and every threshold moved toward zero by 0.5% (up to 2.75 mV at 437.5 mV).
