@@ -179,8 +179,9 @@ reviewer worked by hand and reported four cases.
        8 cores against the 45-minute aim. Extracted ramps, once the core is
        drawn, would add 200 to 350 CPU minutes.
      - blocks the CI aim
-     - Not fixed in this cut. The CI wall time is recorded in the README. The
-       reviewer's proposal, a ramp bench on the MDAC alone with the code
+     - Not fixed in this cut. The CI run of this cut took 64 minutes with
+       most whole-stage runs stopping early; the wall time is recorded in
+       the README. The reviewer's proposal, a ramp bench on the MDAC alone with the code
        driven through its own drivers, is the way planned for the extracted
        core.
      - CI wall time in the README.

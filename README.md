@@ -41,7 +41,40 @@ The residue is `Vres = G (Vin - k Vref/4 - r Vref/16)` with k = (comparators hig
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by the CI run of commit 06f42b1 on 2026-12-19 (`.ci/run`, `signoff run signoff/keivo.toml`), unless the run column names another. Noise is at 105 C, as the row asks; the others are at the corner's own temperature. The verdict of that run is SIGNOFF OPEN: the rows marked open stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Corner, range | Figure | Status |
+|---|---|---|---|---|
+| ota_phase_margin | at least 55 deg | tt fast / slow | 79.8 / 72.1 deg | met |
+| | | ss fast / slow | 82.5 / 70.8 deg | met |
+| | | ff fast / slow | 73.8 / 70.3 deg | met |
+| cm_phase_margin | at least 45 deg | tt, ss, ff, both | 107.8 to 113.5 deg | met |
+| input_noise | at most 180 uV | tt fast / slow | 164.7 / 164.8 uV | met |
+| | | ss fast / slow | 158.5 / 157.7 uV | met |
+| | | ff fast / slow | 175.1 / 174.2 uV | met |
+| flash_threshold (5 samples) | at most 25 mV | tt fast / slow | 11.25 / 9.25 mV | met |
+| | | ss fast / slow | 6.75 / 8.75 mV (one slow sample stopped) | open |
+| | | ff fast / slow | 29.25 / 25.25 mV | open |
+| ota_stage2_current (5 samples, project row) | 0.3 to 0.7 | tt | 0.47 to 0.53 | met |
+| | | ss, ff, in `signoff sim signoff/keivo.toml otacm --corner ss,ff` | 0.39 to 0.53 | met |
+| ota_offset (5 samples, project row) | +-2 mV | tt | -0.93 to 1.57 mV | met |
+| | | ff fast, in `signoff sim ... otacm --corner ss,ff` | 2.44 mV in one sample | open |
+| startup | at most 20 mV | ff fast / slow | 10.1 / 0.4 mV | met where measured |
+| | | ss fast | 8.2 mV | met where measured |
+| | | tt fast, tt slow, ss slow | run stopped | open |
+| stage_typical, stage_corners | at least 62 dB | ff slow | 14.3 dB, fitted gain 2.87 | open |
+| | | tt, ss both, ff fast | run stopped | open |
+| power_fast, power_slow | 6 mW, 2 mW | tt | run stopped | open |
+| device_stress (project row) | at most 1.5 V | ff slow | 1.375 V | met where measured |
+| dac_gating (project row) | 0 | ff slow | 0 | met where measured |
+| interstage_gain | 3.85 to 4.02 | ff fast | 3.81 | open |
+| | | tt, ss both, ff slow | run stopped | open |
+| residue_linearity | at most 0.5 mV | ff fast | 33.5 mV (segment 0) | open |
+| | | tt fast, ss fast | run stopped | open |
+
+Earlier whole-stage runs of the same benches, before the last OTA and bootstrap changes, gave at tt fast 66.5 dB with a fitted gain of 3.989, 2.30 mW, a worst device voltage of 1.487 V and no DAC switch on before DACEN (`signoff sim signoff/keivo.toml stage --corner tt --at fast_range=1`, run on the working tree between commits 46a9909 and 14ad1b4), and at ff fast 41.7 dB with a fitted gain of 3.86.
+
+Most whole-stage runs stop with "timestep too small" a few hundred picoseconds after a LATCH edge. The rppd ladder triggers it (see `doc/notes/ladder-timestep.md`), and it is the first thing to mend. The model, the GEC logic, the flow, the MDAC layout and the datasheet are not built yet.
 
 ## Sign-off
 
@@ -64,7 +97,17 @@ The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Veril
 
 ## Benches
 
-BENCH_TABLE
+| Bench | What it runs | Figures | Runs in CI | Minutes a run in CI |
+|---|---|---|---|---|
+| stage | Whole stage, two overrange cycles, then a 64-sample -1 dBFS coherent sine (bin 29); PN dither from `rtl/dither_lfsr.sv` under Icarus through `d_cosim` and a CMOS driver | stage.sndr_db (rebuild fitted with the gain), stage.gain_fit, stage.power_mw, stage.stress_v, stage.dac_early | 3 corners x 2 ranges | up to 44 (mean 20, most stopped early) |
+| ramp | Whole stage, dither off, 128-sample ramp fast, 64 slow | ramp.gain, ramp.line_error_mv | 3 x 2 | up to 22 (most stopped early) |
+| thresholds | Eight comparators with their own inputs on one ladder, successive approximation in one ngspice session | thresholds.error_mv and each threshold | 3 x 2 x 5 samples | 2.2 (3.1 at most) |
+| loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db | 3 x 2 | 0.3 |
+| noise | MDAC in PH2, .noise plus the sampled kT/C terms of the plan's noise table | noise.input_uv and each term | 3 x 2 at 105 C | 0.4 |
+| startup | Whole stage, VDD ramped from zero in 100 ns, clock running | startup.cm_error_mv | 3 x 2 | up to 17.5 |
+| otacm | OTA and bias with mismatch | otacm.stage2_ratio, otacm.offset_mv | 3 x 2 x 5 samples | under 0.1 |
+
+The CI run of commit 06f42b1 took 3824 s (64 minutes) on 8 cores, with most whole-stage runs stopping early and other simulations sharing the machine; it ran the otacm rows at tt only, and they now run at every corner. A 64-sample stage run that goes through takes about 24 minutes and a 128-sample ramp about twice that, so CI will take over an hour once the runs stop failing; the 45-minute aim is not met (design review P1).
 
 ## Files
 
