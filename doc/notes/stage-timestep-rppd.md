@@ -6,7 +6,7 @@ Whole-stage runs stop with "timestep too small, trouble with node refp" (or refn
 
 ## Cause, as far as found
 
-The ramp bench at tt fast, run to 1.2 us with the reference source resistance changed by 1 to 4 milliohm to give independent runs, stopped in 7 of 7 runs with the rppd ladder, between 0.75 and 1.15 us. With the sixteen ladder segments as ideal 500 ohm resistors it ran through in 3 of 3. With the comparators' rppd preamp loads made ideal and the ladder left as rppd, it stopped in 3 of 3. So the rppd segments of the ladder are what the solver cannot get past, although a single run proves nothing, since a change of a milliohm anywhere moves the stop.
+The ramp bench at tt fast, run to 1.2 us with the reference source resistance changed by 1 to 4 milliohm to give independent runs, stopped in 7 of 7 runs with the rppd ladder, between 0.75 and 1.15 us. With the sixteen ladder segments as ideal 500 ohm resistors it ran through in 3 of 3. With the comparators' rppd preamp loads made ideal and the ladder left as rppd, it stopped in 3 of 3. So the rppd segments of the ladder take part in what the solver cannot get past, although a single run proves nothing, since a change of a milliohm anywhere moves the stop. The phase generator's strobe delay is also an rppd resistor charging a MIM capacitor, and the reproduced stop at 154.26 ns falls while that delay switches, just before LATCH rises; a test with only that resistor made ideal was not run.
 
 At the start of PH2 the comparators kick their taps by 60 to 120 mV, and the end segment from REFN to T7N sees its voltage reverse to -31 mV every cycle. The solver stops on only some of the latch edges, so it behaves like a singular point of the rppd model that a Newton step hits by chance.
 
