@@ -74,7 +74,7 @@ Every figure below is from the schematic (no layout is drawn yet), simulated by 
 
 Earlier whole-stage runs of the same benches, before the last OTA and bootstrap changes, gave at tt fast 66.5 dB with a fitted gain of 3.989, 2.30 mW, a worst device voltage of 1.487 V and no DAC switch on before DACEN (`signoff sim signoff/keivo.toml stage --corner tt --at fast_range=1`, run on the working tree between commits 46a9909 and 14ad1b4), and at ff fast 41.7 dB with a fitted gain of 3.86.
 
-Most whole-stage runs stop with "timestep too small" a few hundred picoseconds after a LATCH edge. The rppd ladder triggers it (see `doc/notes/ladder-timestep.md`), and it is the first thing to mend. The model, the GEC logic, the flow, the MDAC layout and the datasheet are not built yet.
+Most whole-stage runs stop with "timestep too small" a few hundred picoseconds after a LATCH edge. Runs with ideal ladder resistors go through, so the rppd model is the suspect (design note on whole-stage runs stopping at LATCH), and it is the first thing to mend. The model, the GEC logic, the flow, the MDAC layout and the datasheet are not built yet.
 
 ## Sign-off
 
