@@ -8,8 +8,6 @@ import record
 import wrdata
 
 CODES = [f"v(d{index})" for index in range(8)]
-# The next stage samples on its own early phase, 0.3 ns ahead of the end of PH2.
-LEAD = 0.3e-9
 
 
 def main():
@@ -17,7 +15,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     count = 128 if float(os.environ["SIGNOFF_FAST_RANGE"]) > 0.5 else 64
     data = wrdata.read(folder / "ramp.dat")
-    conversion = record.conversions(data, vdd, count, CODES, ("v(lp)", "v(ln)"), lead=LEAD)
+    conversion = record.conversions(data, vdd, count, CODES, ("v(lp)", "v(ln)"), lead=record.LEAD)
     vin = record.at(data["time"], data["v(inps)"] - data["v(inns)"], conversion["taken"])
     gain, error, worst = linefit.ramp_fit(vin, conversion["code"], conversion["residue"])
     wrdata.figure("gain", gain)

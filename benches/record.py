@@ -4,6 +4,9 @@ import numpy as np
 
 from sndr import RecordError
 
+# The next stage samples on its own early phase, 0.3 ns ahead of the end of PH2.
+LEAD = 0.3e-9
+
 
 def crossings(time, wave, level, falling=True):
     """Times at which the wave crosses the level, by linear interpolation."""

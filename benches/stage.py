@@ -12,8 +12,6 @@ import wrdata
 
 SAMPLES, BIN = 64, 29
 CODES = [f"v(d{index})" for index in range(8)]
-# The next stage samples on its own early phase, 0.3 ns ahead of the end of PH2.
-LEAD = 0.3e-9
 REFERENCES = [("i(vrefp)", 0.8), ("i(vrefn)", 0.3), ("i(vvcm)", 0.55), ("i(vvcmi)", 0.25)]
 
 
@@ -60,7 +58,7 @@ def main():
 
     # CONVERSIONS
     data = wrdata.read(folder / "stage.dat")
-    conversion = record.conversions(data, vdd, SAMPLES, CODES, ("v(lp)", "v(ln)"), "v(dither)", "v(dither_en)", LEAD)
+    conversion = record.conversions(data, vdd, SAMPLES, CODES, ("v(lp)", "v(ln)"), "v(dither)", "v(dither_en)", record.LEAD)
     sndr_db, gain = sndr.rebuild_fit(conversion["code"], conversion["dither"], conversion["residue"], BIN)
     table = np.column_stack([conversion["code"], conversion["dither"], conversion["residue"]])
     np.savetxt(folder / "conversions.csv", table, delimiter=",", header="code,dither,residue_v", comments="", fmt=["%d", "%d", "%.7e"])

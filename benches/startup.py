@@ -6,8 +6,6 @@ from pathlib import Path
 import record
 import wrdata
 
-# The next stage samples on its own early phase, 0.3 ns ahead of the end of PH2.
-LEAD = 0.3e-9
 VCM = 0.55
 
 
@@ -18,7 +16,7 @@ def main():
     ends = record.crossings(data["time"], data["v(xdut.ph2)"], vdd / 2)
     if ends.size < 2:
         raise record.RecordError("fewer than two conversions after the supply ramp")
-    moment = ends[-1] - LEAD
+    moment = ends[-1] - record.LEAD
     positive = record.at(data["time"], data["v(lp)"], moment)
     negative = record.at(data["time"], data["v(ln)"], moment)
     wrdata.figure("cm_error_mv", abs((positive + negative) / 2 - VCM) * 1e3)

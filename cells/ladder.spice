@@ -18,8 +18,7 @@ xr15 n14 T7P VSS rppd w=2u l=3.6u
 xr16 T7P REFP VSS rppd w=2u l=3.6u
 
 * TAP DECOUPLING
-* 55 fF on each tap takes the first kick of the comparators. Without it, whole-stage
-* transients stopped at LATCH with a timestep too small on REFP or REFN.
+* 55 fF on each tap takes the first kick of the comparators.
 xct7n T7N VSS cap_cmim w=6u l=6u
 xct5n T5N VSS cap_cmim w=6u l=6u
 xct3n T3N VSS cap_cmim w=6u l=6u
