@@ -46,7 +46,7 @@ def pulse(high_first, level, fall_or_rise, back, period):
     return f"pulse({first} {second} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})"
 
 
-def deck(header, netlist, fast):
+def deck(header, netlist, fast, vdd):
     timing = TIMING[fast]
     period = timing["period"]
     lines = [
@@ -99,7 +99,17 @@ def deck(header, netlist, fast):
             f"rinn{index} inn{index}_source inn{index} 200",
             f"xcomparator{index} inp{index} inn{index} gatep gaten {tap_p} {tap_n} vcmi ph1e ph2 latch fast biasp out{index} vdd 0 comparator",
         ]
-    lines += ["", ".save " + " ".join(f"v(out{index})" for index in range(len(TAPS))), ".end", ""]
+    lines += [
+        "",
+        "* START-UP STATE",
+        "* Without it the operating point leaves every SR latch at its metastable point, and the",
+        "* first cycle starts from a state that only numerical noise resolves.",
+        ".nodeset " + " ".join(f"v(xcomparator{index}.q)=0 v(xcomparator{index}.qb)={vdd:.4g}" for index in range(len(TAPS))),
+        "",
+        ".save " + " ".join(f"v(out{index})" for index in range(len(TAPS))),
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -180,7 +190,7 @@ def main():
         return 2
     stop = (CYCLES - 1) * timing["period"] + timing["latch_rise"] + SETTLE
     path = folder / "thresholds.sp"
-    path.write_text(deck(header, netlist, fast))
+    path.write_text(deck(header, netlist, fast, vdd))
 
     started = time.monotonic()
     try:

@@ -17,10 +17,10 @@ xbottom bottom ph1_b VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58
 * that GATE takes from the plate at the start of PH1 drives the bottom plate
 * below VSS, and the isolation gate follows it to 1.7 V under VDD.
 * The hold device carries the whole GATE charging current at the start of PH1,
-* so it is wide enough to keep that undershoot near 60 mV at ff.
-xsense_p gate_low discharge VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xsense_n gate_low discharge VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xhold bottom gate_low VSS VSS sg13_lv_nmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
+* so it is wide enough to keep that undershoot near 50 mV at ff.
+xsense_p gate_low discharge VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+xsense_n gate_low discharge VSS VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xhold bottom gate_low VSS VSS sg13_lv_nmos w=20u l=0.13u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 
 * GATE DRIVE IN PH1
 xisolate GATE isolate_gate top top sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u

@@ -11,8 +11,8 @@ xmlatn latchb LATCH VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u
 * The sampling gates come boosted from the bootstrap, so short channels are fine here.
 xmsp bottomp GATEP INP VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmsn bottomn GATEN INN VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xcsp topp bottomp cap_cmim w=8u l=8u   ; 97 fF, MIM plate on the floating side
-xcsn topn bottomn cap_cmim w=8u l=8u
+xcsp topp bottomp cap_cmim w=10u l=10u   ; 152 fF, MIM plate on the floating side
+xcsn topn bottomn cap_cmim w=10u l=10u
 
 * TOP-PLATE RESET
 xmrp topp PH1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -29,10 +29,12 @@ xmtnp bottomn ph2b TAPN VDD sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u 
 * PREAMP
 xmtail tail BIAS VDD VDD sg13_lv_pmos w=2u l=1u m=6 ad=0.58p as=0.58p pd=4.58u ps=4.58u   ; six units, 60 uA fast, 15 uA slow
 * The pair sits in its own well on the tail node to keep VSG low at VCMI = 0.25 V.
-* Wide and weakly inverted for a gain above 4 at ff, 105 C. Fingers stay at 10u, since
-* the models lose most of their current above about 15u a finger.
-xmpp prep topp tail tail sg13_lv_pmos w=40u l=0.3u ng=4 ad=11.6p as=11.6p pd=82.32u ps=82.32u
-xmpn pren topn tail tail sg13_lv_pmos w=40u l=0.3u ng=4 ad=11.6p as=11.6p pd=82.32u ps=82.32u
+* W/L near 120 keeps it in weak to moderate inversion. L = 0.2u rather than 0.3u cuts the
+* gate capacitance by half at the same gm, so 0.63 of the input reaches the gates instead
+* of 0.35. Fingers stay at 6u, since the models lose most of their current above about
+* 15u a finger.
+xmpp prep topp tail tail sg13_lv_pmos w=24u l=0.2u ng=4 ad=6.96p as=6.96p pd=50.32u ps=50.32u
+xmpn pren topn tail tail sg13_lv_pmos w=24u l=0.2u ng=4 ad=6.96p as=6.96p pd=50.32u ps=50.32u
 
 * PREAMP LOADS
 * Four 10k units a side. FAST shorts the lower three, so I R stays near 0.3 V in both ranges.
@@ -51,8 +53,10 @@ xmfn loadn1 FAST VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps
 * PMOS input pair, since the preamp outputs sit near 0.3 V. Outputs reset low.
 * At ss, 1.08 V, -40 C, VDD is barely Vtn + Vtp, so regeneration near mid-rail is slow.
 xmlt ltail latchb VDD VDD sg13_lv_pmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u
-xml1 xa pren ltail VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xml2 xb prep ltail VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* The input pair is 0.3u long. The kit draws 2 nm of length mismatch whatever the area,
+* and at 0.13u with the pair hard on at ff that alone is 13 mV a device.
+xml1 xa pren ltail VDD sg13_lv_pmos w=16u l=0.3u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
+xml2 xb prep ltail VDD sg13_lv_pmos w=16u l=0.3u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
 xml3 outa outb xa VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xml4 outb outa xb VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xml5 outa outb VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u

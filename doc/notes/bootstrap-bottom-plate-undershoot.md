@@ -9,4 +9,4 @@ At the start of PH1 the isolation PMOS joins the boosted plate to GATE, which st
 - The bottom plate is now held at VSS by a small NMOS until GATE has risen. Its gate is an inverter on the discharge-cascode source, which is a copy of GATE clamped at VDD minus a threshold, so no device sees the boosted level at its gate.
 - The boost capacitor went from 1.5 pF to 2 pF, so GATE loses less of the stored VDD to its load.
 
-After the fix the worst pair at tt is 1.45 V (release PMOS, drain to source). The hold device was later widened to 16 um, which keeps the undershoot near 60 mV at ff. The figures at every corner are in the note on the bootstrap discharge cascode stress.
+After the fix the worst pair at tt is 1.45 V (release PMOS, drain to source). The hold device was later widened to 20 um, which keeps the undershoot near 50 mV at ff. The figures at every corner are in the note on the bootstrap discharge cascode stress.

@@ -1,35 +1,42 @@
 # Comparator offset
 
-The threshold spread comes from the preamp pair, the rppd loads and the StrongARM latch, each referred to the input through the capacitive attenuation at the pair's gates and, behind the preamp, through its gain. The sampling capacitors do not matter to first order, because at the threshold both input plates return to the voltage that they sampled.
+The threshold spread comes from the preamp pair, the rppd loads and the StrongARM latch. Every offset behind the sampling capacitors is referred to the input through the attenuation at the pair's gates, and the latch offsets also through the preamp gain. The sampling capacitors do not matter to first order, because at the threshold both input plates return to the voltage that they sampled.
 
-## What we found
+## What failed
 
-The first full run at tt (5 samples, both ranges) gave a worst threshold error of 13.25 mV in the fast range and 9.75 mV in the slow range, which meets the specification's 25 mV. The spread per comparator is about 5 mV sigma, however, against the 4 mV that the flash budget allows.
+With the first comparator (97 fF sampling capacitors, 40u x 0.3u preamp pair, 8u x 0.13u latch input pair) the worst threshold error over the five signoff samples was 29.25 mV at ff in the fast range and 25.25 mV at ff in the slow range, against the specification's 25 mV. At tt it was 13.25 mV. The errors of one sample were nearly the same in both ranges, so they were static mismatch and not a timing effect.
 
-To split the sources we reran one sample (seed 4, tt, fast range) with mismatch kept on one group of devices at a time (mm_ok=0 on the rest). Over the eight comparators, the rms threshold error was:
+## Cause
 
-| Mismatch on | rms error (mV) |
-|---|---|
-| Every device | 6.6 |
-| Latch and SR latch only | 5.0 |
-| Preamp pair only | 2.7 |
-| Preamp loads and their FAST switches only | 1.1 |
+The kit's mismatch model draws the channel length and width of every device with a fixed sigma of 2 nm and 4 nm, independent of its area, on top of the usual area-scaled threshold and mobility terms. At 0.13u, 2 nm is 1.5% of the length. We measured the shift in equivalent gate voltage that a 2 nm longer channel causes, at the bias of each device at ff, 105 C:
 
-The draws differ between these runs, so the rows do not add exactly, but the latch clearly dominates. Its 2u x 0.13u cross-coupled NMOS alone has about 11 mV of pair offset, and only the product of attenuation and preamp gain (about 0.4 x 5.7 at tt) stands in front of it.
+| Device | Bias | Shift for +2 nm |
+|---|---|---|
+| Latch input pair, PMOS 8u x 0.13u | VSG 1.04 V (hard on) | 13.0 mV |
+| Same, 8u x 0.3u | same | 2.8 mV |
+| Preamp pair, PMOS W/L = 133, L = 0.13u | weak to moderate inversion | 1.8 mV |
+| Same, L = 0.2u | same | 0.4 mV |
 
-## ff, 1.32 V, 105 C
+At ff the latch inputs sit at 0.28 V with 1.3 V on the latch tail, so the 0.13u pair is in velocity saturation and its length mismatch alone gave about 18 mV of pair offset at the latch. With only 1.4 of gain in front of the latch at ff (attenuation 0.35 times preamp gain 4.1), that is about 13 mV sigma at the input. The area terms that the first design was sized against are smaller by a factor of five.
 
-At ff the spread is about three times larger (sigma 8 to 19 mV per comparator in the fast range), and the worst of the five samples is 31.25 mV, over the specification's 25 mV. The same split at ff (seed 4, fast range, scratch runs with the 55 fF tap decoupling that the ladder has since gained) gave:
+## Fix
 
-| Mismatch on | Threshold errors, D0 to D7 (mV) |
-|---|---|
-| Latch and SR latch | 9.75, -8.25, -1.75, 6.25, 44.25, 4.75, 14.25, -1.75 |
-| Latch tail, cross-coupled pair, resets and SR latch, not the latch input pair | -2.25, -2.25, 0.25, 13.25, 2.25, 0.25, 1.25, 7.75 |
-| Preamp pair only | 0.25, -4.75, 0.25, -3.25, -2.75, -2.25, 0.25, 0.25 |
+- The latch input pair is 16u x 0.3u in two fingers. A scratch run at ff, fast range, signoff sample 3 went from 29.25 mV to 10.75 mV with this change alone.
+- The sampling capacitors are 152 fF (10 um square) instead of 97 fF.
+- The preamp pair is 24u x 0.2u in four fingers. At W/L near 120 it carries the same current at the same gate voltage as the 40u x 0.3u pair, with half the gate capacitance.
 
-So the latch input pair is the main source at ff, far beyond what its 8u x 0.13u area predicts from the preamp gain of 4.3 alone. At ff the latch inputs sit at 0.28 V with 1.3 V on the tail, so the pair is hard on and the decision is taken within tens of picoseconds, while the preamp outputs are still being kicked by the latch's gate capacitance through their 10k loads. Doubling the cross-coupled devices (4u x 0.2u NMOS, 6u x 0.2u PMOS) left the ff errors unchanged and slowed ss by 0.15 ns, so it was reverted. The run with mismatch on the latch input pair alone stopped on a time-step failure (see the note on time-step failures).
+Together the last two raise the attenuation from 0.35 to 0.63, so every offset behind the capacitors is referred to the input by half as much as before (see the note on preamp gain). The same sample then gave 6.25 mV. The input load on the bootstrapped switches falls, because the series combination of the sampling capacitor and the smaller pair is 54 fF against 63 fF before.
 
-## Open
+Scratch runs of one sample at ff, fast range, with mismatch on one group of devices only (the draws differ between these runs, so they do not add) gave a worst error of about 3 mV each for the latch and SR latch, for the two pairs, and for the preamp loads with their FAST switches.
 
-- The ff row fails. The next step is to slow the latch integration at ff, for instance a smaller latch tail or a latch input pair biased at lower overdrive, and to isolate the preamp outputs from the latch kickback, while keeping the ss delay.
-- At tt the latch also dominates. A larger sampling capacitor or a smaller preamp pair would raise the attenuation factor, at the cost of input load on the bootstrap and of preamp gain at ff.
+## Result
+
+Signoff thresholds bench, five fixed-seed samples, worst error of the eight thresholds over each sample (run time of one sample in parentheses):
+
+| Corner | Fast range | Slow range |
+|---|---|---|
+| tt | 3.25 to 7.75 mV (69 to 80 s) | 2.75 to 6.75 mV (112 to 155 s) |
+| ss | 3.25 to 6.75 mV over samples 1, 2, 4 and 5 (57 to 82 s). Sample 3 stopped with a time step too small | 3.25 to 7.25 mV (77 to 87 s) |
+| ff | 5.75 to 9.75 mV (68 to 80 s) | 6.25 to 9.25 mV (103 to 109 s) |
+
+Every measured value is within the 18 mV that the flash budget gives to static error. The stop at ss is described in the note on time-step failures near LATCH.

@@ -27,6 +27,7 @@ The phases follow the stage timing of each range (PH1E falls 0.3 ns before PH1, 
 
 ## Accuracy and run time
 
-- The result moves by up to 1 mV between a 1 ns and a 0.1 ns maximum time step. The bench uses 1 ns, so its figures carry about 0.5 mV of numerical uncertainty in addition to the 0.25 mV of the final bin.
+- The result depends on the maximum time step. At ff in the fast range without mismatch, a 1 ns step put all eight thresholds 1.25 to 2.25 mV away from zero, while 0.25 ns, 0.1 ns and 20 ps steps, and reltol 1e-4 at 1 ns, all gave errors within 1.25 mV of the ideal values and of each other. The bench keeps 1 ns for run time (61 s against 100 s at 0.25 ns for this case), so its figures carry about 2 mV of numerical uncertainty at ff in addition to the 0.25 mV of the final bin.
+- Every SR latch is started with q low by a nodeset. From a plain operating point they sit at their metastable point and resolve during the first cycle, and two runs stopped there with a time step too small (see the note on time-step failures near LATCH).
 - A run takes about 60 s in the fast range and 100 s in the slow range at tt with two runs sharing the machine.
 - The ngspice shared library does not read the start-up file named by SPICE_USERINIT_DIR, so the script runs that file's lines itself (the OSDI models among them) before it loads the deck.
