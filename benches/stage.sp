@@ -64,7 +64,7 @@ xcln LN 0 cap_cmim w=16.28u l=16.28u
 .tran {tclk/200} {tstop} 0 {tclk/50} uic
 .save v(lp) v(ln) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(dither) v(dither_en) v(xdut.ph1e) v(xdut.ph2) v(xdut.dacen) i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vvcmi) v(iref)
 .save v(inp) v(inn) v(xdut.gatep) v(xdut.gaten) v(xdut.ph1) v(xdut.xbootp.bottom) v(xdut.xbootp.discharge) v(xdut.xbootp.gate_low) v(xdut.xbootp.isolate_gate) v(xdut.xbootp.ph1_b) v(xdut.xbootp.top) v(xdut.xbootn.bottom) v(xdut.xbootn.discharge) v(xdut.xbootn.gate_low) v(xdut.xbootn.isolate_gate) v(xdut.xbootn.ph1_b) v(xdut.xbootn.top) v(xdut.xmdac.plate_p0) v(xdut.xmdac.plate_p7) v(xdut.xmdac.plate_n0) v(xdut.xmdac.plate_n7)
-.save v(xdut.xmdac.refp_gate_p0) v(xdut.xmdac.refn_gate_p0) v(xdut.xmdac.refp_gate_p1) v(xdut.xmdac.refn_gate_p1) v(xdut.xmdac.refp_gate_p2) v(xdut.xmdac.refn_gate_p2) v(xdut.xmdac.refp_gate_p3) v(xdut.xmdac.refn_gate_p3) v(xdut.xmdac.refp_gate_p4) v(xdut.xmdac.refn_gate_p4) v(xdut.xmdac.refp_gate_p5) v(xdut.xmdac.refn_gate_p5) v(xdut.xmdac.refp_gate_p6) v(xdut.xmdac.refn_gate_p6) v(xdut.xmdac.refp_gate_p7) v(xdut.xmdac.refn_gate_p7) v(xdut.xmdac.refp_gate_n0) v(xdut.xmdac.refn_gate_n0) v(xdut.xmdac.refp_gate_n1) v(xdut.xmdac.refn_gate_n1) v(xdut.xmdac.refp_gate_n2) v(xdut.xmdac.refn_gate_n2) v(xdut.xmdac.refp_gate_n3) v(xdut.xmdac.refn_gate_n3) v(xdut.xmdac.refp_gate_n4) v(xdut.xmdac.refn_gate_n4) v(xdut.xmdac.refp_gate_n5) v(xdut.xmdac.refn_gate_n5) v(xdut.xmdac.refp_gate_n6) v(xdut.xmdac.refn_gate_n6) v(xdut.xmdac.refp_gate_n7) v(xdut.xmdac.refn_gate_n7)
+.save v(xdut.refp_gate_p0) v(xdut.refn_gate_p0) v(xdut.refp_gate_p1) v(xdut.refn_gate_p1) v(xdut.refp_gate_p2) v(xdut.refn_gate_p2) v(xdut.refp_gate_p3) v(xdut.refn_gate_p3) v(xdut.refp_gate_p4) v(xdut.refn_gate_p4) v(xdut.refp_gate_p5) v(xdut.refn_gate_p5) v(xdut.refp_gate_p6) v(xdut.refn_gate_p6) v(xdut.refp_gate_p7) v(xdut.refn_gate_p7) v(xdut.refp_gate_n0) v(xdut.refn_gate_n0) v(xdut.refp_gate_n1) v(xdut.refn_gate_n1) v(xdut.refp_gate_n2) v(xdut.refn_gate_n2) v(xdut.refp_gate_n3) v(xdut.refn_gate_n3) v(xdut.refp_gate_n4) v(xdut.refn_gate_n4) v(xdut.refp_gate_n5) v(xdut.refn_gate_n5) v(xdut.refp_gate_n6) v(xdut.refn_gate_n6) v(xdut.refp_gate_n7) v(xdut.refn_gate_n7)
 
 .control
 set wr_singlescale
@@ -72,7 +72,7 @@ set wr_vecnames
 run
 wrdata stage.dat v(lp) v(ln) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(dither) v(dither_en) v(xdut.ph1e) v(xdut.ph2) v(xdut.dacen) i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vvcmi) v(iref)
 wrdata boost.dat v(inp) v(inn) v(xdut.gatep) v(xdut.gaten) v(xdut.ph1) v(xdut.xbootp.bottom) v(xdut.xbootp.discharge) v(xdut.xbootp.gate_low) v(xdut.xbootp.isolate_gate) v(xdut.xbootp.ph1_b) v(xdut.xbootp.top) v(xdut.xbootn.bottom) v(xdut.xbootn.discharge) v(xdut.xbootn.gate_low) v(xdut.xbootn.isolate_gate) v(xdut.xbootn.ph1_b) v(xdut.xbootn.top) v(xdut.xmdac.plate_p0) v(xdut.xmdac.plate_p7) v(xdut.xmdac.plate_n0) v(xdut.xmdac.plate_n7)
-wrdata dac.dat v(xdut.ph2) v(xdut.dacen) v(xdut.xmdac.refp_gate_p0) v(xdut.xmdac.refn_gate_p0) v(xdut.xmdac.refp_gate_p1) v(xdut.xmdac.refn_gate_p1) v(xdut.xmdac.refp_gate_p2) v(xdut.xmdac.refn_gate_p2) v(xdut.xmdac.refp_gate_p3) v(xdut.xmdac.refn_gate_p3) v(xdut.xmdac.refp_gate_p4) v(xdut.xmdac.refn_gate_p4) v(xdut.xmdac.refp_gate_p5) v(xdut.xmdac.refn_gate_p5) v(xdut.xmdac.refp_gate_p6) v(xdut.xmdac.refn_gate_p6) v(xdut.xmdac.refp_gate_p7) v(xdut.xmdac.refn_gate_p7) v(xdut.xmdac.refp_gate_n0) v(xdut.xmdac.refn_gate_n0) v(xdut.xmdac.refp_gate_n1) v(xdut.xmdac.refn_gate_n1) v(xdut.xmdac.refp_gate_n2) v(xdut.xmdac.refn_gate_n2) v(xdut.xmdac.refp_gate_n3) v(xdut.xmdac.refn_gate_n3) v(xdut.xmdac.refp_gate_n4) v(xdut.xmdac.refn_gate_n4) v(xdut.xmdac.refp_gate_n5) v(xdut.xmdac.refn_gate_n5) v(xdut.xmdac.refp_gate_n6) v(xdut.xmdac.refn_gate_n6) v(xdut.xmdac.refp_gate_n7) v(xdut.xmdac.refn_gate_n7)
+wrdata dac.dat v(xdut.ph2) v(xdut.dacen) v(xdut.refp_gate_p0) v(xdut.refn_gate_p0) v(xdut.refp_gate_p1) v(xdut.refn_gate_p1) v(xdut.refp_gate_p2) v(xdut.refn_gate_p2) v(xdut.refp_gate_p3) v(xdut.refn_gate_p3) v(xdut.refp_gate_p4) v(xdut.refn_gate_p4) v(xdut.refp_gate_p5) v(xdut.refn_gate_p5) v(xdut.refp_gate_p6) v(xdut.refn_gate_p6) v(xdut.refp_gate_p7) v(xdut.refn_gate_p7) v(xdut.refp_gate_n0) v(xdut.refn_gate_n0) v(xdut.refp_gate_n1) v(xdut.refn_gate_n1) v(xdut.refp_gate_n2) v(xdut.refn_gate_n2) v(xdut.refp_gate_n3) v(xdut.refn_gate_n3) v(xdut.refp_gate_n4) v(xdut.refn_gate_n4) v(xdut.refp_gate_n5) v(xdut.refn_gate_n5) v(xdut.refp_gate_n6) v(xdut.refn_gate_n6) v(xdut.refp_gate_n7) v(xdut.refn_gate_n7)
 .endc
 
 .end

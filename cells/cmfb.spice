@@ -1,10 +1,4 @@
-.subckt cmfb OUTP OUTN CMO VCM PH1 PH2 BCM VDD VSS
-
-* PHASE COMPLEMENTS
-xi1n PH1B PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xi1p PH1B PH1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xi2n PH2B PH2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xi2p PH2B PH2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+.subckt cmfb OUTP OUTN CMO VCM PH1 PH1B PH2 PH2B BCM VDD VSS
 
 * SENSE CAPACITORS
 * Top plates on CMO, bottom plates on the low-impedance outputs.

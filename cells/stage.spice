@@ -16,8 +16,16 @@ xflash INP INN GATEP GATEN REFP REFN VCMI PH1E PH2 LATCH FAST BIASP
 + D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS flash
 
 * MDAC, loops closed here
-xmdac INP INN GATEP GATEN OUTP OUTN OUTP OUTN CMI CMI D0 D1 D2 D3 D4 D5 D6 D7
-+ DITHER DITHER_EN PH1 PH1E PH2 DACEN REFP REFN VCM VCMI BP BPC BNC BN BCM VDD VSS mdac
+xmdac INP INN GATEP GATEN OUTP OUTN OUTP OUTN CMI CMI PH1 ph1_b PH1E PH2 ph2_b
++ refp_gate_p0 refp_gate_p1 refp_gate_p2 refp_gate_p3 refp_gate_p4 refp_gate_p5 refp_gate_p6 refp_gate_p7 refn_gate_p0 refn_gate_p1 refn_gate_p2 refn_gate_p3 refn_gate_p4 refn_gate_p5 refn_gate_p6 refn_gate_p7
++ refp_gate_n0 refp_gate_n1 refp_gate_n2 refp_gate_n3 refp_gate_n4 refp_gate_n5 refp_gate_n6 refp_gate_n7 refn_gate_n0 refn_gate_n1 refn_gate_n2 refn_gate_n3 refn_gate_n4 refn_gate_n5 refn_gate_n6 refn_gate_n7
++ dither_refp_gate_p dither_refn_gate_p dither_refp_gate_n dither_refn_gate_n dither_hold
++ REFP REFN VCM VCMI BP BPC BNC BN BCM VDD VSS mdac
+xdrive D0 D1 D2 D3 D4 D5 D6 D7 DITHER DITHER_EN PH1 PH2 DACEN ph1_b ph2_b
++ refp_gate_p0 refp_gate_p1 refp_gate_p2 refp_gate_p3 refp_gate_p4 refp_gate_p5 refp_gate_p6 refp_gate_p7 refn_gate_p0 refn_gate_p1 refn_gate_p2 refn_gate_p3 refn_gate_p4 refn_gate_p5 refn_gate_p6 refn_gate_p7
++ refp_gate_n0 refp_gate_n1 refp_gate_n2 refp_gate_n3 refp_gate_n4 refp_gate_n5 refp_gate_n6 refp_gate_n7 refn_gate_n0 refn_gate_n1 refn_gate_n2 refn_gate_n3 refn_gate_n4 refn_gate_n5 refn_gate_n6 refn_gate_n7
++ dither_refp_gate_p dither_refn_gate_p dither_refp_gate_n dither_refn_gate_n dither_hold
++ VDD VSS mdacdrive
 
 * WIRING BETWEEN BLOCKS
 * Estimates for a 150 um x 250 um floor plan, 0.1 fF/um of Metal2 to Metal4.
