@@ -2,6 +2,7 @@ keivo stage: power-up from a supply ramp with the clock running
 
 .include ../cells/flash.spice
 .include ../cells/stage.spice
+.include drivers.spice
 
 * CONDITIONS
 .param fast_range=1
@@ -9,31 +10,36 @@ keivo stage: power-up from a supply ramp with the clock running
 .param tramp=100n
 .param tstop={tramp+2u}
 
-* SUPPLIES
-* VDD ramps from zero; the clock and references are already there.
-vdd VDD 0 pwl(0 0 {tramp} {vdd})
-vdrv VDRV 0 {vdd}
+* SUPPLY
+* VDD ramps from zero through the package and board resistance.
+vsupply VSUPPLY 0 pwl(0 0 {tramp} {vdd})
+rsupply VSUPPLY VDD 1
 
 * REFERENCES
-vrefp REFPS 0 0.8
+* The references are made from VDD on the chip, so they ramp with it and never stand
+* above it. A reference ahead of VDD would forward-bias the wells of the REFP switches.
+vrefp REFPS 0 pwl(0 0 {tramp} 0.8)
 rrefp REFPS REFP 5
-vrefn REFNS 0 0.3
+vrefn REFNS 0 pwl(0 0 {tramp} 0.3)
 rrefn REFNS REFN 5
-vvcm VCMS 0 0.55
+vvcm VCMS 0 pwl(0 0 {tramp} 0.55)
 rvcm VCMS VCM 20
-vvcmi VCMIS 0 0.25
+vvcmi VCMIS 0 pwl(0 0 {tramp} 0.25)
 rvcmi VCMIS VCMI 20
-iref VDRV IREF 10u
+iref VSUPPLY IREF pwl(0 0 {tramp} 10u)
 
 * INPUT AT MID-SCALE
 rsp VCMS INP 25
 rsn VCMS INN 25
 
 * CLOCK, RANGE, DITHER OFF
+* The clock buffer sits on the ramping supply, so CLK never stands above VDD.
 vclk CLKS 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
-rclk CLKS CLK 50
-vfast FASTS 0 pwl(0 0 {tramp} {fast_range*vdd})
-rfast FASTS FAST 1k
+xclk1 CLKS clk_b VSUPPLY 0 bench_inv
+xclk2 clk_b CLKD VSUPPLY 0 bench_inv
+rclk CLKD CLK 50
+rfast VSUPPLY FAST {fast_range > 0.5 ? 1k : 1g}
+rfastdown FAST 0 {fast_range > 0.5 ? 1g : 1k}
 rdith DITHER 0 1k
 rden DITHER_EN 0 1k
 
@@ -48,13 +54,13 @@ rln OUTN LN 100
 xcln LN 0 cap_cmim w=16.28u l=16.28u
 
 .tran {tclk/200} {tstop} 0 {tclk/50}
-.save v(lp) v(ln) v(xdut.ph2)
+.save v(lp) v(ln) v(xdut.ph2) v(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat v(lp) v(ln) v(xdut.ph2)
+wrdata startup.dat v(lp) v(ln) v(xdut.ph2) v(vdd)
 .endc
 
 .end

@@ -210,3 +210,155 @@ reviewer worked by hand and reported four cases.
        cycles hold 0.825 V on one side and then on the other as DC levels
        through a whole boosted PH1 each.
      - device_stress.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as a designer would, and its runs were
+repeated and varied outside the project's benches. Each case below was shown by
+a run or by the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Whole-stage transients stopped a few hundred ps after LATCH. The step
+       grew along the strobe delay's RC ramp, the next attempt spanned LATCH
+       and every latch's regeneration, the OSDI models ran to NaN, and ngspice
+       retried from the NaN. The earlier note blamed the rppd, wrongly.
+     - blocks every whole-stage row
+     - Trapezoidal integration at reltol 5e-4 with KLU in the transient decks
+       only, and breakpoints every 100 ps around each LATCH edge from a bench
+       source that drives nothing. Cause and pass counts over independent
+       runs are in the design note on the LATCH time step.
+     - stage, ramp and startup at every corner and range in CI.
+   * - C2
+     - gear with reltol 1e-3 left about 0.21 mV of residue error against a
+       tight-tolerance reference, 40% of the linearity limit.
+     - blocks residue_linearity
+     - Tolerances chosen by that comparison; the numerical error of the
+       chosen setting is stated in the design note on the LATCH time step.
+     - The recorded reference comparison in that note.
+   * - C3
+     - The PN generator under d_cosim skipped LFSR states when ngspice
+       rejected a time step, so runs could not be compared cycle by cycle.
+     - costs the model comparison
+     - The same RTL runs in Icarus before the bench and its bits drive
+       DITHER through the bench's CMOS driver.
+     - Every stage run compares its recorded dither bits with the LFSR's own
+       sequence and fails on a difference; tests/test_lfsr.py checks the
+       Python LFSR against the Icarus output.
+   * - C4
+     - No bench clipped the residue at the backend's +-0.5 V or printed its
+       peak, so a flash error up to about 56 mV still rebuilt cleanly.
+     - can hide a stage_corners miss
+     - The stage rebuild and the ramp fit clip at +-0.5 V and print the peak
+       residue.
+     - Rows stage_peak_residue and ramp_peak_residue at every corner, both
+       ranges.
+   * - C5
+     - The comparator's top-plate reset was 1 um against the MDAC's 24 um, so
+       the flash sampled 0.22 ns (tt) to 0.46 ns (ss) behind the MDAC.
+     - costs margin, can fail at ss
+     - Reset sized to the comparator's top-plate node.
+     - The recorded skew run at ss in the design note on flash sampling skew;
+       stage_corners.
+   * - C6
+     - Each comparator had its own input in the thresholds bench, which
+       cancelled the kick that one shared input puts on each tap.
+     - flash_threshold reads low
+     - A pass with one shared input at each found threshold.
+     - flash_threshold.
+   * - C7
+     - dac_gating counted DAC gates on before DACEN, which the gating made zero
+       by construction; a code arriving after DACEN was not covered.
+     - R1 not covered
+     - The figure is now the margin from the last code edge at the DAC
+       drivers, with the real load, to DACEN.
+     - Row code_margin at every corner, both ranges.
+   * - C8
+     - The start-up bench held REFP and VCM up while VDD ramped from zero,
+       which forward-biased the REFP switch wells, and judged only the output
+       common mode.
+     - hazard at power-up
+     - The references are made from VDD and must never stand above it, which
+       the README states. The bench ramps them with VDD, feeds VDD through
+       1 ohm and buffers the clock from the ramping supply.
+     - startup and the project row startup_differential, every corner,
+       both ranges.
+   * - C9
+     - make test failed on a fresh machine because pytest was not installed,
+       and the README named no set-up command.
+     - blocks a new user
+     - setup.sh installs what the build, tests and benches need. The README
+       names it and make test, and .ci/run calls both.
+     - .ci/run on a fresh clone.
+   * - C10
+     - Two pending reasons were untrue.
+     - record
+     - signoff/pending rewritten from the runs of this cut.
+     - signoff/pending as printed by CI.
+   * - C11
+     - A 4 ns step at tt in the slow range landed three comparators in the
+       wrong state without stopping (bubble code, 1.19 V residue).
+     - blocks stage rows in the slow range
+     - The chosen settings give the same codes and residues as a
+       tight-tolerance reference in each range.
+     - The recorded comparison in the design note on the LATCH time step.
+
+Review of the second changed plan
+---------------------------------
+
+The change that moves the ramp bench to the MDAC core, splits the drawn core
+from its drivers and re-budgets CI time was read by a reviewer who had no part
+in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With ideal thresholds a segment ends at 263 mV, while a flash at its
+       25 mV limit takes it to about 364 mV, so the core ramp would judge
+       linearity on too small a swing.
+     - blocks residue_linearity cover
+     - The bench thresholds are the ideal ones offset by 25 mV with
+       alternating sign.
+     - residue_linearity and ramp_peak_residue.
+   * - E2
+     - The fast core ramp is the longest run; the CI total was 300 to 430 CPU
+       minutes.
+     - costs CI time
+     - The per-run minutes and the CI wall time are measured and recorded.
+     - CI wall time and bench minutes in the README.
+   * - E3
+     - A drawn mdac without its drivers exposed about 40 switch gates, so it
+       could not match a schematic that held the drivers.
+     - blocks every extracted-core row
+     - mdac is the drawn core with every switch gate a port; mdacdrive holds
+       the drivers, the phase complements and the dither latches.
+     - mdac lvs; ramp and loop on the extraction.
+   * - E4
+     - D switched at the comparators' decision time puts a stale code on the
+       first sample of each segment, a flash fault inside a core row.
+     - costs margin
+     - The ramp bench switches D a fixed margin before DACEN; late codes are
+       the code_margin row's.
+     - code_margin in the stage bench.
+   * - E5
+     - In the core bench LATCH and the boosted gates lost the comparator
+       loads, so DACEN could come early and lengthen settling.
+     - costs margin
+     - GATEP, GATEN and LATCH carry the loads of the eight comparators.
+     - ramp at ss.
