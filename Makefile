@@ -13,7 +13,7 @@ FAST_RANGE := $(fast_range_$(RANGE))
 SIM_TAG := $(CORNER)_$(RANGE)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 SIM_AT := --at fast_range=$(FAST_RANGE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all build sim test signoff clean
+.PHONY: all build sim test signoff clean layout drc lvs pex
 
 all: build
 
@@ -30,6 +30,23 @@ sim: build
 	@mkdir -p build/sim
 	cp build/sim/$(SIM_TAG)/spec/stage/*/conversions.csv build/sim/stage_$(SIM_TAG).csv
 	@echo "conversions in build/sim/stage_$(SIM_TAG).csv"
+
+# MDAC core layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/mdac.gds
+
+build/layout/mdac.gds: layout/mdac.tcl layout/draw.tcl layout/extblock.py
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+doc/mdac-layout.png: build/layout/mdac.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 700
+
+drc lvs pex: layout
+	signoff run signoff/mdac.toml --only $@
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,199 @@
+drc off
+random seed 1
+cellname rename (UNNAMED) mdac
+load mdac
+source [file join [file dirname [info script]] draw.tcl]
+
+set ports {INP INN GATEP GATEN OUTP OUTN FBP FBN CMO CMI PH1 PH1B PH1E PH2 PH2B
+    DITHER_REFP_GATE_P DITHER_REFN_GATE_P DITHER_REFP_GATE_N DITHER_REFN_GATE_N DITHER_HOLD
+    REFP REFN VCM VCMI BP BPC BNC BN BCM VDD VSS}
+foreach side {P N} {
+    foreach ref {REFP REFN} {
+        for {set bit 0} {$bit < 8} {incr bit} {lappend ports ${ref}_GATE_$side$bit}
+    }
+}
+
+# OTA SIZES
+# Total width and length (um) of each schematic device, then units and fingers a unit.
+set ota(pair)     {100 0.2 4 4}      ;# m1, m2
+set ota(tail)     {336 0.5 4 14}     ;# mt
+set ota(source)   {104 0.5 4 4}      ;# ms1, ms2
+set ota(pcascode) {78 0.3 6 2}       ;# mc1, mc2
+set ota(ncascode) {120 1 4 4}        ;# mnc1, mnc2
+set ota(sink)     {162 2 3 6}        ;# mn1, mn2
+set ota(cmsink)   {8 0.2 1 2}        ;# mk1a to mk4d
+set ota(stage2)   {24 0.2 1 4}       ;# mo1a to mo2b
+set ota(load)     {100 0.5 4 4}      ;# ml1, ml2
+set ota(zero)     {1 1.5}            ;# rz1, rz2 (w, l)
+set ota(miller)   33                 ;# cc1, cc2 side
+
+proc finger {key} {
+    lassign $::ota($key) width length units fingers
+    return [list [grid [expr {$width / double($units * $fingers)}]] $length $fingers]
+}
+
+proc interleave {type key name nets order} {
+    set units {}
+    set count [lindex $::ota($key) 2]
+    foreach pick $order {
+        lappend units [list $type ${name}[lindex {a b} $pick][incr seen($pick)] {*}[finger $key] {*}[lindex $nets $pick]]
+    }
+    return $units
+}
+
+# CAPACITOR ARRAY
+# Rows from the top: P, N, N, P inside a ring of dummies. Each 150 fF unit has one square in
+# an outer row and its twin point-mirrored in the other, and so have the feedback squares,
+# so every capacitor of a side shares the array's centre.
+set unit 7.02
+proc array_row {side pattern} {
+    set units [list [list cap dummy_l$side$pattern $::unit VSS VSS]]
+    set lower [string tolower $side]
+    set order(a) {0 1 2 3 f d x f 4 5 6 7}
+    set order(b) {7 6 5 4 f x x f 3 2 1 0}
+    set column 0
+    foreach item $order($pattern) {
+        set name c$lower$pattern$column
+        switch $item {
+            f {lappend units [list cap $name $::unit sum_$lower feedback_plate_$lower]}
+            d {lappend units [list cap $name $::unit sum_$lower dither_plate_$lower]}
+            x {lappend units [list cap $name $::unit VSS VSS]}
+            default {lappend units [list cap $name $::unit sum_$lower plate_$lower$item]}
+        }
+        incr column
+    }
+    lappend units [list cap dummy_r$side$pattern $::unit VSS VSS]
+    return $units
+}
+
+proc dummy_row {name} {
+    set units {}
+    for {set column 0} {$column < 14} {incr column} {lappend units [list cap $name$column $::unit VSS VSS]}
+    return $units
+}
+
+set y 0
+set y [row $y 1.0 [dummy_row dummy_bottom]]
+set y [row $y 1.0 [array_row P b]]
+set y [row $y 1.0 [array_row N b]]
+set y [row $y 1.0 [array_row N a]]
+set y [row $y 1.0 [array_row P a]]
+set y [row $y 1.0 [dummy_row dummy_top]]
+
+# MILLER, SENSE AND DECOUPLING CAPACITORS
+set y [row $y 2.0 [list \
+    [list cap cc1 $ota(miller) ota_za OUTP] \
+    [list cap cc2 $ota(miller) ota_zb OUTN] \
+    [list cap csp 8.11 CMO OUTP] \
+    [list cap csn 8.11 CMO OUTN] \
+    [list cap crp 8.11 cmfb_rtp cmfb_rbp] \
+    [list cap crn 8.11 cmfb_rtn cmfb_rbn] \
+    [list cap decouple_vcm 15 VCM VSS]]]
+set y [row $y 2.0 [list \
+    [list cap decouple_refp1 25 REFP VSS] \
+    [list cap decouple_refp2 25 REFP VSS] \
+    [list cap decouple_refn1 25 REFN VSS] \
+    [list cap decouple_refn2 25 REFN VSS] \
+    [list cap decouple_vcmi 25 VCMI VSS]]]
+
+# OTA
+# Matched pairs are interdigitated unit by unit (a for side 1, b for side 2).
+set sinks [interleave nmos sink mn {{ota_fa BN VSS VSS} {ota_fb BN VSS VSS}} {0 1 0 1 0 1}]
+set y [row $y 0.6 $sinks]
+
+set stack {}
+foreach {name drain gate} {1 ota_fa O1A  2 ota_fa O1B  3 ota_fb O1A  4 ota_fb O1B} {
+    set gate ota_[string tolower $gate]
+    set nodes [list $drain ota_sk${name}a ota_sk${name}b ota_sk${name}c VSS]
+    foreach level {a b c d} top [lrange $nodes 0 3] bottom [lrange $nodes 1 4] {
+        lappend stack [list nmos mk$name$level {*}[finger cmsink] $top $gate $bottom VSS]
+    }
+}
+lappend stack [list res rz1 {*}$ota(zero) ota_o1a ota_za VSS]
+lappend stack [list res rz2 {*}$ota(zero) ota_o1b ota_zb VSS]
+set y [row $y 0.6 $stack]
+
+set cascodes [interleave nmos ncascode mnc {{ota_o1a BNC ota_fa VSS} {ota_o1b BNC ota_fb VSS}} {0 1 1 0 1 0 0 1}]
+lappend cascodes \
+    [list nmos mo1a {*}[finger stage2] OUTP ota_o1a ota_so1 VSS] \
+    [list nmos mo1b {*}[finger stage2] ota_so1 ota_o1a VSS VSS] \
+    [list nmos mo2a {*}[finger stage2] OUTN ota_o1b ota_so2 VSS] \
+    [list nmos mo2b {*}[finger stage2] ota_so2 ota_o1b VSS VSS]
+set y [row $y 0.6 $cascodes]
+
+set y [row $y 1.0 [interleave pmos pair m {{ota_fa sum_n ota_tail ota_tail} {ota_fb sum_p ota_tail ota_tail}} {0 1 1 0 1 0 0 1}]]
+
+set loads [interleave pmos pcascode mc {{ota_o1a BPC ota_sa VDD} {ota_o1b BPC ota_sb VDD}} {0 1 1 0 0 1 1 0 0 1 1 0}]
+lappend loads {*}[interleave pmos load ml {{OUTP CMI VDD VDD} {OUTN CMI VDD VDD}} {0 1 1 0 1 0 0 1}]
+set y [row $y 1.0 $loads]
+
+set tail [lrepeat 2 {}]
+set sources [interleave pmos source ms {{ota_sa BP VDD VDD} {ota_sb BP VDD VDD}} {0 1 1 0 1 0 0 1}]
+set tails {}
+for {set index 0} {$index < [lindex $ota(tail) 2]} {incr index} {
+    lappend tails [list pmos mt$index {*}[finger tail] ota_tail BP VDD VDD]
+}
+set half [expr {[llength $tails] / 2}]
+set y [row $y 1.0 [concat [lrange $tails 0 $half-1] $sources [lrange $tails $half end]]]
+
+# SWITCHES
+set switches {}
+foreach side {p n} {
+    set upper [string toupper $side]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend switches [list nmos sample_$side$bit 4 0.13 2 plate_$side$bit GATE$upper IN$upper VSS]
+    }
+}
+lappend switches \
+    [list nmos top_p 6 0.13 4 VCMI PH1E sum_p VSS] \
+    [list nmos top_n 6 0.13 4 VCMI PH1E sum_n VSS] \
+    [list nmos series_n_p 5 0.5 6 feedback_plate_p PH2 FBP VSS] \
+    [list nmos series_n_n 5 0.5 6 feedback_plate_n PH2 FBN VSS] \
+    [list nmos short_n 4 1 2 OUTP PH1 OUTN VSS]
+set y [row $y 0.6 $switches]
+
+set switches {}
+foreach side {p n} {
+    set upper [string toupper $side]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend switches [list nmos refn_$side$bit 2 0.13 2 plate_$side$bit REFN_GATE_$upper$bit REFN VSS]
+    }
+    lappend switches \
+        [list nmos dither_refn_$side 1 0.13 2 dither_plate_$side DITHER_REFN_GATE_$upper REFN VSS] \
+        [list nmos dither_hold_$side 1.5 1 2 dither_plate_$side DITHER_HOLD VCM VSS] \
+        [list nmos reset_$side 2 1 2 feedback_plate_$side PH1 VCM VSS]
+}
+foreach {name drain gate source} {
+    s1pn cmfb_rbp PH1 VCM  s2pn cmfb_rtp PH1 BCM  s1nn cmfb_rbn PH1 VCM  s2nn cmfb_rtn PH1 BCM
+    s3pn cmfb_rbp PH2 OUTP  s4pn cmfb_rtp PH2 CMO  s3nn cmfb_rbn PH2 OUTN  s4nn cmfb_rtn PH2 CMO
+} {
+    lappend switches [list nmos $name 1 0.5 1 $drain $gate $source VSS]
+}
+set y [row $y 0.6 $switches]
+
+set switches {}
+foreach side {p n} {
+    set upper [string toupper $side]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend switches [list pmos refp_$side$bit 4 0.13 2 plate_$side$bit REFP_GATE_$upper$bit REFP VDD]
+    }
+    lappend switches \
+        [list pmos dither_refp_$side 2 0.13 2 dither_plate_$side DITHER_REFP_GATE_$upper REFP VDD] \
+        [list pmos series_p_$side 5 0.13 2 feedback_plate_$side PH2B FB$upper VDD]
+}
+lappend switches [list pmos short_p 4 0.5 2 OUTP PH1B OUTN VDD]
+foreach {name drain gate source} {
+    s1pp cmfb_rbp PH1B VCM  s2pp cmfb_rtp PH1B BCM  s1np cmfb_rbn PH1B VCM  s2np cmfb_rtn PH1B BCM
+    s3pp cmfb_rbp PH2B OUTP  s4pp cmfb_rtp PH2B CMO  s3np cmfb_rbn PH2B OUTN  s4np cmfb_rtn PH2B CMO
+} {
+    lappend switches [list pmos $name 2 0.5 1 $drain $gate $source VDD]
+}
+set y [row $y 1.0 $switches]
+
+# TRUNKS, PORTS AND OUTPUT
+trunks $ports {VSS sum_p VDD sum_n VCMI}
+select top cell
+puts "MDAC_BBOX [box values]"
+file mkdir build/layout
+gds write build/layout/mdac.gds
+quit -noprompt
