@@ -39,7 +39,9 @@ layout: build/layout/mdac.gds
 
 build/layout/mdac.gds: layout/mdac.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac.tcl > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -5 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 doc/mdac-layout.png: build/layout/mdac.gds layout/picture.py

@@ -42,7 +42,7 @@ proc topvia {x y} {
 proc mos_size {type width length fingers} {
     set pitch [expr {$length + 0.38}]
     set halfx [expr {$fingers / 2.0 * $pitch + 0.59}]
-    set halfy [expr {$width / 2.0 + 0.575}]
+    set halfy [expr {$width / 2.0 + 0.67}]
     if {$type eq "pmos"} {
         set halfx [expr {$halfx + 0.38}]
         set halfy [expr {$halfy + 0.38}]
@@ -80,38 +80,48 @@ proc place {x y halfx halfy} {
 }
 
 # A transistor's drains (even strips) and gate leave upwards, its sources (odd strips)
-# and bulk downwards. Its gate is reached over the first source strip, where no drain
-# stub passes.
+# and guard ring downwards. Its gate is reached over the first source strip, where no
+# drain stub passes. Gates are contacted at both ends, as the generator expects; with
+# one end open its implants break pSD.i and pSD.j. The strip vias stop short of the
+# strip ends, because from 0.42 um of length the generator runs them to within 0.15 um
+# of the joined gate bar (M2.b). On 1 um fingers the strips are then padded to the
+# Metal2 minimum area.
 proc mos {type name width length fingers x y drain gate source bulk} {
-    place $x $y [expr {$fingers / 2.0 * ($length + 0.38) + 0.51}] [expr {$width / 2.0 + 0.495}]
-    magic::gencell sg13g2::sg13_lv_$type $name w $width l $length nf $fingers \
-        guard 1 topc 1 botc 0 conn_gates 1 doports 0
     set pitch [expr {$length + 0.38}]
-    set centre [expr {$y - 0.095}]
+    set ring [expr {$fingers / 2.0 * $pitch + 0.51}]
+    place $x $y $ring [expr {$width / 2.0 + 0.59}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $width l $length nf $fingers \
+        guard 1 topc 1 botc 1 conn_gates 1 viasrc 70 viadrn 70 doports 0
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set xs [expr {$x + ($strip - $fingers / 2.0) * $pitch}]
-        pad via2 $xs $centre 0.1 0.1
-        pad metal3 $xs $centre 0.14 0.15
+        pad metal2 $xs $y 0.12 0.31
+        pad via2 $xs $y 0.1 0.1
+        pad metal3 $xs $y 0.14 0.15
         if {$strip % 2 == 0} {
-            lappend draw::stubs [list top $drain $xs $centre metal3]
+            lappend draw::stubs [list top $drain $xs $y metal3]
         } else {
-            lappend draw::stubs [list bottom $source $xs $centre metal3]
+            lappend draw::stubs [list bottom $source $xs $y metal3]
         }
     }
 
     set xg [expr {$x + (1 - $fingers / 2.0) * $pitch}]
-    set yg [expr {$y + $width / 2.0 + 0.125}]
-    if {$fingers == 1} {rect metal2 [expr {$x - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.2}] [expr {$yg + 0.1}]}
+    set yg [expr {$y + $width / 2.0 + 0.22}]
     pad metal2 $xg $yg 0.2 0.1
     pad via2 $xg $yg 0.1 0.1
     pad metal3 $xg $yg 0.14 0.15
     lappend draw::stubs [list top $gate $xg $yg metal3]
 
-    set xb [expr {$x - $fingers / 2.0 * $pitch}]
-    set yb [expr {$y - $width / 2.0 - 0.495}]
-    via 1 $xb $yb
-    via 2 $xb $yb
-    lappend draw::stubs [list bottom $bulk $xb $yb metal3]
+    tap [expr {$x - $ring}] $y $bulk
+}
+
+# Guard ring to Metal3; the Metal2 pad is tall enough for the minimum area.
+proc tap {x y net} {
+    pad metal1 $x $y 0.15 0.15
+    pad via1 $x $y 0.1 0.1
+    pad metal2 $x $y 0.15 0.25
+    pad via2 $x $y 0.1 0.1
+    pad metal3 $x $y 0.14 0.15
+    lappend draw::stubs [list bottom $net $x $y metal3]
 }
 
 # A MIM unit: top plate up through TopMetal1 and TopVia1, bottom plate straight down
@@ -137,11 +147,7 @@ proc res {name width length x y top bottom bulk} {
         pad metal3 $x $yp 0.14 0.15
         lappend draw::stubs [list $side $net $x $yp metal3]
     }
-    set xb [expr {$x + 0.6}]
-    set yb [expr {$y - $length / 2.0 - 0.99}]
-    via 1 $xb $yb
-    via 2 $xb $yb
-    lappend draw::stubs [list bottom $bulk $xb $yb metal3]
+    tap [expr {$x + 0.9}] [expr {$y - $length / 2.0 - 0.99}] $bulk
 }
 
 # ROWS
