@@ -34,11 +34,4 @@ xs3np RBN PH2B OUTN VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u
 xs4nn RTN PH2 CMO VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xs4np RTN PH2B CMO VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-* WIRE LOADS
-xcw1 CMO VSS cparasitic c=5f
-xcw2 RTP VSS cparasitic c=2f
-xcw3 RTN VSS cparasitic c=2f
-xcw4 RBP VSS cparasitic c=2f
-xcw5 RBN VSS cparasitic c=2f
-
 .ends cmfb

@@ -149,36 +149,6 @@ xdecouple_refn2 REFN VSS cap_cmim w=25u l=25u
 xdecouple_vcmi VCMI VSS cap_cmim w=25u l=25u
 xdecouple_vcm VCM VSS cap_cmim w=15u l=15u
 
-* WIRE LOAD
-xw1 sum_p VSS cparasitic c=30f
-xw2 sum_n VSS cparasitic c=30f
-xw3 plate_p0 VSS cparasitic c=4f
-xw4 plate_p1 VSS cparasitic c=4f
-xw5 plate_p2 VSS cparasitic c=4f
-xw6 plate_p3 VSS cparasitic c=4f
-xw7 plate_p4 VSS cparasitic c=4f
-xw8 plate_p5 VSS cparasitic c=4f
-xw9 plate_p6 VSS cparasitic c=4f
-xw10 plate_p7 VSS cparasitic c=4f
-xw11 dither_plate_p VSS cparasitic c=4f
-xw12 feedback_plate_p VSS cparasitic c=8f
-xw13 plate_n0 VSS cparasitic c=4f
-xw14 plate_n1 VSS cparasitic c=4f
-xw15 plate_n2 VSS cparasitic c=4f
-xw16 plate_n3 VSS cparasitic c=4f
-xw17 plate_n4 VSS cparasitic c=4f
-xw18 plate_n5 VSS cparasitic c=4f
-xw19 plate_n6 VSS cparasitic c=4f
-xw20 plate_n7 VSS cparasitic c=4f
-xw21 dither_plate_n VSS cparasitic c=4f
-xw22 feedback_plate_n VSS cparasitic c=8f
-xw23 OUTP VSS cparasitic c=25f
-xw24 OUTN VSS cparasitic c=25f
-xw25 REFP VSS cparasitic c=40f
-xw26 REFN VSS cparasitic c=40f
-xw27 VCMI VSS cparasitic c=20f
-xw28 PH1E VSS cparasitic c=30f
-
 .ends mdac
 
 .include ota.spice

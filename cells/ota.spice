@@ -67,16 +67,4 @@ xrz2 O1B ZB VSS rppd w=1u l=1.5u b=0
 xcc1 ZA OUTP cap_cmim w=33u l=33u
 xcc2 ZB OUTN cap_cmim w=33u l=33u
 
-* WIRE LOADS
-xcw1 INP VSS cparasitic c=8f
-xcw2 INN VSS cparasitic c=8f
-xcw3 TAIL VSS cparasitic c=10f
-xcw4 FA VSS cparasitic c=8f
-xcw5 FB VSS cparasitic c=8f
-xcw6 O1A VSS cparasitic c=6f
-xcw7 O1B VSS cparasitic c=6f
-xcw8 OUTP VSS cparasitic c=10f
-xcw9 OUTN VSS cparasitic c=10f
-xcw10 CMI VSS cparasitic c=5f
-
 .ends ota
