@@ -27,7 +27,10 @@ rinp VCMS INP 25
 rinn VCMS INN 25
 
 * CODE AND DITHER
-* Mid-scale code (k = 0), dither units held at VCM.
+* Mid-scale code (k = 0), dither units held at VCM. The dither latches hold in PH2
+* and have no DC state of their own, so 1 kohm on each store node picks the disabled one.
+rhold_enable xdrive.xenable_latch.store 0 1k
+rhold_dither xdrive.xdither_latch.store 0 1k
 vd0 D0 0 {vdd}
 vd1 D1 0 {vdd}
 vd2 D2 0 {vdd}

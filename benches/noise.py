@@ -126,8 +126,13 @@ xcln LN 0 cap_cmim w=16.28u l=16.28u
 """
 
 # Code k = +1 (D0 to D4 high), so that a differential reference step moves the
-# residue by G/4 and gives the gain from ports alone.
-CODE = "".join(f"vd{m} D{m} 0 {'{vdd}' if m <= 4 else 0}\n" for m in range(8))
+# residue by G/4 and gives the gain from ports alone. The dither latches hold through
+# PH2 and have no DC state of their own. The operating point put a dither unit on
+# REFN and its twin on REFP with the enable latch half way (0.62 V), which moved the
+# gain from 4.0 to 3.0; nodesets were lost to gmin stepping in the slow range. 1 kohm
+# on each latch's store node holds it low, so the units rest on VCM as when disabled.
+CODE = "".join(f"vd{m} D{m} 0 {'{vdd}' if m <= 4 else 0}\n" for m in range(8)) + \
+    "rhold_enable xdrive.xenable_latch.store 0 1k\nrhold_dither xdrive.xdither_latch.store 0 1k\n"
 
 
 def deck_capacitance(header, netlist, vdd, fast):
@@ -194,18 +199,70 @@ def _read_with_includes(path, depth=0):
     return text
 
 
-def ota_instance(*files):
-    """The ota instance inside mdac and its two input nets (the summing nodes)."""
+def _mdac_lines(*files):
     text = "\n".join(_read_with_includes(path) for path in files if path)
     body = re.search(r"^\.subckt\s+mdac\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
     if not body:
         raise NoiseError("no mdac subcircuit in the netlist")
-    joined = re.sub(r"\n\+", " ", body.group(1))
-    for line in joined.splitlines():
+    return re.sub(r"\n\+", " ", body.group(1)).splitlines()
+
+
+def ota_instance(*files):
+    """The ota instance inside mdac and its two input nets (the summing nodes).
+
+    The extracted core is flat: there the instance is None and the summing nodes are
+    the labelled nets sum_n and sum_p, in the order of the ota's inputs.
+    """
+    lines = _mdac_lines(*files)
+    for line in lines:
         words = line.split()
         if len(words) > 3 and words[0].startswith("x") and words[-1] == "ota":
             return words[0], words[1], words[2]
-    raise NoiseError("no ota instance in mdac")
+    nets = {word for line in lines for word in line.split()[1:]}
+    if {"sum_n", "sum_p"} <= nets:
+        return None, "sum_n", "sum_p"
+    raise NoiseError("no ota instance in mdac, and no summing nodes sum_n and sum_p")
+
+
+# Nets of the OTA's first stage in the extracted core (labels xota_NET)
+FIRST_NETS = re.compile(r"xota_(fa|fb|sa|sb|tail|o1a|o1b|sk\w+)")
+
+
+def flat_groups(*files):
+    """First-stage, second-stage and rppd noise vectors of a flat extracted core.
+
+    Devices are told apart by their nets: a first-stage device has a channel end on a
+    first-stage net, the second stage is gated by O1A, O1B or CMI and drives an
+    output or its own stack, and the nulling resistors end on O1A or O1B.
+    """
+    first, second, resistors = [], [], []
+    for line in _mdac_lines(*files):
+        words = line.split()
+        if len(words) < 4 or not words[0].startswith("x"):
+            continue
+        model = next((word for word in words if word.startswith(("sg13_lv_", "rppd"))), None)
+        if model == "rppd" and {"xota_o1a", "xota_o1b"} & set(words[1:3]):
+            resistors.append(f"onoise_n.xdut.{words[0]}.nr1")
+        elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source = words[1:4]
+            vector = f"onoise_n.xdut.{words[0]}.n{model}"
+            if FIRST_NETS.fullmatch(drain) or FIRST_NETS.fullmatch(source):
+                first.append(vector)
+            elif gate in ("xota_o1a", "xota_o1b", "cmi") and {drain, source} <= {"outp", "outn", "xota_so1", "xota_so2", "vdd", "vss"}:
+                second.append(vector)
+    if not first or not second or len(resistors) != 2:
+        raise NoiseError(f"the flat core gave {len(first)} first-stage, {len(second)} second-stage and {len(resistors)} nulling devices")
+    return first, second + resistors, resistors
+
+
+def noise_groups(netlist, header):
+    """(first-stage vectors, second-stage vectors, rppd vectors) of the OTA."""
+    instance = ota_instance(netlist, header)[0]
+    if instance is None:
+        return flat_groups(netlist, header)
+    return ([device_vector(instance, device) for device in FIRST_STAGE],
+            [device_vector(instance, device) for device in SECOND_STAGE],
+            [device_vector(instance, device) for device in ("xrz1", "xrz2")])
 
 
 def device_vector(instance, device):
@@ -244,7 +301,7 @@ setplot noise1
 wrdata noise.dat onoise_spectrum {vectors}
 .endc
 .end
-""".replace("{vectors}", " ".join(device_vector(instance, device) for device in FIRST_STAGE + SECOND_STAGE))
+""".replace("{vectors}", " ".join(sum(noise_groups(netlist, header)[:2], [])))
      .replace("{sum_p}", sum_p).replace("{sum_n}", sum_n))
     return "\n".join(lines)
 
@@ -270,11 +327,10 @@ def run(deck_text, name, workdir):
         raise NoiseError(f"{name}: ngspice failed, see {name}.log")
 
 
-def group_power(columns, instance, devices):
+def group_power(columns, vectors):
     """Output noise power in V^2 of a group of OTA devices, both sides."""
     total = 0.0
-    for device in devices:
-        name = device_vector(instance, device)
+    for name in vectors:
         if name not in columns:
             raise NoiseError(f"no noise vector {name}")
         total += integrate_density(columns["frequency"], columns[name])
@@ -307,12 +363,12 @@ def main():
         cd = 0.2 * float(caps["ac2.cfd"][0])
         cp = max(float(caps["cp"][0]), 0.0)
 
-        instance = ota_instance(netlist, header)[0]
-        first_v2 = group_power(columns, instance, FIRST_STAGE)
-        second_v2 = group_power(columns, instance, SECOND_STAGE)
-        for device in ("xrz1", "xrz2"):
-            if float(np.max(columns[device_vector(instance, device)])) <= 0:
-                raise NoiseError(f"the rppd nulling resistor {device} makes no noise in .noise")
+        first, second, resistors = noise_groups(netlist, header)
+        first_v2 = group_power(columns, first)
+        second_v2 = group_power(columns, second)
+        for vector in resistors:
+            if float(np.max(columns[vector])) <= 0:
+                raise NoiseError(f"the rppd nulling resistor {vector} makes no noise in .noise")
 
         terms = ktc_terms(temp_c, cs, cf, cd, cp, gain)
         terms["ota_first_uv"] = input_referred_uv(first_v2, gain)

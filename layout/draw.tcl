@@ -282,10 +282,11 @@ proc trunks {ports first} {
         name_net $net $xt [expr {$ytop - 0.2}] metal5 [expr {$net in $ports}]
     }
 
-    # Ports met in one channel only are labelled on their track.
+    # Nets met in one channel only are labelled on their track, so that every net of
+    # the extracted netlist keeps its name.
     foreach track $draw::tracks {
         lassign $track net yt xmin
-        if {$net in $ports && ![dict exists $xtrunk $net]} {name_net $net $xmin $yt metal4 1}
+        if {![dict exists $xtrunk $net]} {name_net $net $xmin $yt metal4 [expr {$net in $ports}]}
     }
     return [expr {$x + 2.0}]
 }

@@ -87,12 +87,12 @@ set y [row $y 1.0 [dummy_row dummy_top]]
 
 # MILLER, SENSE AND DECOUPLING CAPACITORS
 set y [row $y 2.0 [list \
-    [list cap cc1 $ota(miller) ota_za OUTP] \
-    [list cap cc2 $ota(miller) ota_zb OUTN] \
+    [list cap cc1 $ota(miller) xota_za OUTP] \
+    [list cap cc2 $ota(miller) xota_zb OUTN] \
     [list cap csp 8.11 CMO OUTP] \
     [list cap csn 8.11 CMO OUTN] \
-    [list cap crp 8.11 cmfb_rtp cmfb_rbp] \
-    [list cap crn 8.11 cmfb_rtn cmfb_rbn] \
+    [list cap crp 8.11 xcmfb_rtp xcmfb_rbp] \
+    [list cap crn 8.11 xcmfb_rtn xcmfb_rbn] \
     [list cap decouple_vcm 15 VCM VSS]]]
 set y [row $y 2.0 [list \
     [list cap decouple_refp1 25 REFP VSS] \
@@ -103,39 +103,39 @@ set y [row $y 2.0 [list \
 
 # OTA
 # Matched pairs are interdigitated unit by unit (a for side 1, b for side 2).
-set sinks [interleave nmos sink mn {{ota_fa BN VSS VSS} {ota_fb BN VSS VSS}}]
+set sinks [interleave nmos sink mn {{xota_fa BN VSS VSS} {xota_fb BN VSS VSS}}]
 set y [row $y 0.6 $sinks]
 
 set stack {}
-foreach {name drain gate} {1 ota_fa O1A  2 ota_fa O1B  3 ota_fb O1A  4 ota_fb O1B} {
-    set gate ota_[string tolower $gate]
-    set nodes [list $drain ota_sk${name}a ota_sk${name}b ota_sk${name}c VSS]
+foreach {name drain gate} {1 xota_fa O1A  2 xota_fa O1B  3 xota_fb O1A  4 xota_fb O1B} {
+    set gate xota_[string tolower $gate]
+    set nodes [list $drain xota_sk${name}a xota_sk${name}b xota_sk${name}c VSS]
     foreach level {a b c d} top [lrange $nodes 0 3] bottom [lrange $nodes 1 4] {
         lappend stack [list nmos mk$name$level {*}[finger cmsink] $top $gate $bottom VSS]
     }
 }
-lappend stack [list res rz1 {*}$ota(zero) ota_o1a ota_za VSS]
-lappend stack [list res rz2 {*}$ota(zero) ota_o1b ota_zb VSS]
+lappend stack [list res rz1 {*}$ota(zero) xota_o1a xota_za VSS]
+lappend stack [list res rz2 {*}$ota(zero) xota_o1b xota_zb VSS]
 set y [row $y 0.6 $stack]
 
-set cascodes [interleave nmos ncascode mnc {{ota_o1a BNC ota_fa VSS} {ota_o1b BNC ota_fb VSS}}]
+set cascodes [interleave nmos ncascode mnc {{xota_o1a BNC xota_fa VSS} {xota_o1b BNC xota_fb VSS}}]
 lappend cascodes \
-    [list nmos mo1a {*}[finger stage2] OUTP ota_o1a ota_so1 VSS] \
-    [list nmos mo1b {*}[finger stage2] ota_so1 ota_o1a VSS VSS] \
-    [list nmos mo2a {*}[finger stage2] OUTN ota_o1b ota_so2 VSS] \
-    [list nmos mo2b {*}[finger stage2] ota_so2 ota_o1b VSS VSS]
+    [list nmos mo1a {*}[finger stage2] OUTP xota_o1a xota_so1 VSS] \
+    [list nmos mo1b {*}[finger stage2] xota_so1 xota_o1a VSS VSS] \
+    [list nmos mo2a {*}[finger stage2] OUTN xota_o1b xota_so2 VSS] \
+    [list nmos mo2b {*}[finger stage2] xota_so2 xota_o1b VSS VSS]
 set y [row $y 0.6 $cascodes]
 
-set y [row $y 1.0 [interleave pmos pair m {{ota_fa sum_n ota_tail ota_tail} {ota_fb sum_p ota_tail ota_tail}}]]
+set y [row $y 1.0 [interleave pmos pair m {{xota_fa sum_n xota_tail xota_tail} {xota_fb sum_p xota_tail xota_tail}}]]
 
-set loads [interleave pmos pcascode mc {{ota_o1a BPC ota_sa VDD} {ota_o1b BPC ota_sb VDD}}]
+set loads [interleave pmos pcascode mc {{xota_o1a BPC xota_sa VDD} {xota_o1b BPC xota_sb VDD}}]
 lappend loads {*}[interleave pmos load ml {{OUTP CMI VDD VDD} {OUTN CMI VDD VDD}}]
 set y [row $y 1.0 $loads]
 
-set sources [interleave pmos source ms {{ota_sa BP VDD VDD} {ota_sb BP VDD VDD}}]
+set sources [interleave pmos source ms {{xota_sa BP VDD VDD} {xota_sb BP VDD VDD}}]
 set tails {}
 for {set index 0} {$index < [lindex $ota(tail) 2]} {incr index} {
-    lappend tails [list pmos mt$index {*}[finger tail] ota_tail BP VDD VDD]
+    lappend tails [list pmos mt$index {*}[finger tail] xota_tail BP VDD VDD]
 }
 set half [expr {[llength $tails] / 2}]
 set y [row $y 1.0 [concat [lrange $tails 0 $half-1] $sources [lrange $tails $half end]]]
@@ -168,8 +168,8 @@ foreach side {p n} {
         [list nmos reset_$side 2 1 2 feedback_plate_$side PH1 VCM VSS]
 }
 foreach {name drain gate source} {
-    s1pn cmfb_rbp PH1 VCM  s2pn cmfb_rtp PH1 BCM  s1nn cmfb_rbn PH1 VCM  s2nn cmfb_rtn PH1 BCM
-    s3pn cmfb_rbp PH2 OUTP  s4pn cmfb_rtp PH2 CMO  s3nn cmfb_rbn PH2 OUTN  s4nn cmfb_rtn PH2 CMO
+    s1pn xcmfb_rbp PH1 VCM  s2pn xcmfb_rtp PH1 BCM  s1nn xcmfb_rbn PH1 VCM  s2nn xcmfb_rtn PH1 BCM
+    s3pn xcmfb_rbp PH2 OUTP  s4pn xcmfb_rtp PH2 CMO  s3nn xcmfb_rbn PH2 OUTN  s4nn xcmfb_rtn PH2 CMO
 } {
     lappend switches [list nmos $name 1 0.5 1 $drain $gate $source VSS]
 }
@@ -187,8 +187,8 @@ foreach side {p n} {
 }
 lappend switches [list pmos short_p 4 0.5 2 OUTP PH1B OUTN VDD]
 foreach {name drain gate source} {
-    s1pp cmfb_rbp PH1B VCM  s2pp cmfb_rtp PH1B BCM  s1np cmfb_rbn PH1B VCM  s2np cmfb_rtn PH1B BCM
-    s3pp cmfb_rbp PH2B OUTP  s4pp cmfb_rtp PH2B CMO  s3np cmfb_rbn PH2B OUTN  s4np cmfb_rtn PH2B CMO
+    s1pp xcmfb_rbp PH1B VCM  s2pp xcmfb_rtp PH1B BCM  s1np xcmfb_rbn PH1B VCM  s2np xcmfb_rtn PH1B BCM
+    s3pp xcmfb_rbp PH2B OUTP  s4pp xcmfb_rtp PH2B CMO  s3np xcmfb_rbn PH2B OUTN  s4np xcmfb_rtn PH2B CMO
 } {
     lappend switches [list pmos $name 2 0.5 1 $drain $gate $source VDD]
 }
