@@ -88,3 +88,25 @@ def test_ota_instance_missing_raises(tmp_path):
     (tmp_path / "other.spice").write_text(".subckt bias IREF VDD VSS\n.ends bias\n")
     with pytest.raises(noise.NoiseError):
         noise.ota_instance(tmp_path / "other.spice")
+
+
+def test_flat_core_grouped_by_nets(tmp_path):
+    (tmp_path / "extracted.spice").write_text(
+        ".subckt mdac INP INN OUTP OUTN CMI VDD VSS\n"
+        "X0 xota_fa sum_n xota_tail xota_tail sg13_lv_pmos w=10u l=0.2u\n"
+        "X1 OUTP xota_o1a xota_so1 VSS sg13_lv_nmos w=2u l=0.2u\n"
+        "X2 xota_so1 xota_o1a VSS VSS sg13_lv_nmos w=2u l=0.2u\n"
+        "X3 OUTP CMI VDD VDD sg13_lv_pmos w=2.5u l=0.5u\n"
+        "X4 xota_fa xota_o1a xota_sk1a VSS sg13_lv_nmos w=2u l=0.2u\n"
+        "X5 OUTP PH1 OUTN VSS sg13_lv_nmos w=4u l=1u\n"
+        "X6 sum_p PH1E VCMI VSS sg13_lv_nmos w=6u l=0.13u\n"
+        "X7 xota_o1a xota_za VSS rppd l=1.5u w=1u\n"
+        "X8 xota_o1b xota_zb VSS rppd l=1.5u w=1u\n"
+        "C0 sum_p VSS 1f\n"
+        ".ends mdac\n")
+    path = tmp_path / "extracted.spice"
+    assert noise.ota_instance(path) == (None, "sum_n", "sum_p")
+    first, second, resistors = noise.noise_groups(path, None)
+    assert first == ["onoise_n.xdut.x0.nsg13_lv_pmos", "onoise_n.xdut.x4.nsg13_lv_nmos"]
+    assert second[:3] == ["onoise_n.xdut.x1.nsg13_lv_nmos", "onoise_n.xdut.x2.nsg13_lv_nmos", "onoise_n.xdut.x3.nsg13_lv_pmos"]
+    assert resistors == ["onoise_n.xdut.x7.nr1", "onoise_n.xdut.x8.nr1"] == second[3:]
