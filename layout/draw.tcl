@@ -9,6 +9,7 @@ namespace eval draw {
     variable stubs {}       ;# {side net x y layer}
     variable pitch 0.8      ;# track pitch
     variable right 0        ;# right edge of all rows
+    variable trunk_pitch 1.0
 }
 
 proc grid {value} {
@@ -245,10 +246,12 @@ proc channel {side edge} {
 }
 
 # TRUNKS AND PORTS
-proc trunks {ports first} {
+# Trunks of the nets in left sit left of the rows, nearest first; all others right of
+# the rows, in the order of first, then as met.
+proc trunks {ports first left} {
     set count [dict create]
     foreach track $draw::tracks {dict incr count [lindex $track 0]}
-    set nets $first
+    set nets [concat $left $first]
     foreach track $draw::tracks {
         set net [lindex $track 0]
         if {$net in $nets} continue
@@ -256,17 +259,24 @@ proc trunks {ports first} {
     }
 
     set xtrunk [dict create]
-    set x [expr {$draw::right + 3.0}]
-    foreach net $nets {
+    set x -3.0
+    foreach net $left {
         dict set xtrunk $net $x
-        set x [expr {$x + 1.2}]
+        set x [expr {$x - $draw::trunk_pitch}]
+    }
+    set x [expr {$draw::right + 3.0}]
+    foreach net [lrange $nets [llength $left] end] {
+        dict set xtrunk $net $x
+        set x [expr {$x + $draw::trunk_pitch}]
     }
 
     foreach track $draw::tracks {
         lassign $track net yt xmin xmax
         if {[dict exists $xtrunk $net]} {
-            set xmax [dict get $xtrunk $net]
-            via 4 $xmax $yt
+            set xt [dict get $xtrunk $net]
+            set xmin [expr {min($xmin, $xt)}]
+            set xmax [expr {max($xmax, $xt)}]
+            via 4 $xt $yt
         }
         rect metal4 [expr {$xmin - 0.3}] [expr {$yt - 0.15}] [expr {$xmax + 0.3}] [expr {$yt + 0.15}]
     }

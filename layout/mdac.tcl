@@ -85,24 +85,15 @@ set y [row $y 1.0 [array_row N a]]
 set y [row $y 1.0 [array_row P a]]
 set y [row $y 1.0 [dummy_row dummy_top]]
 
-# MILLER, SENSE AND DECOUPLING CAPACITORS
-set y [row $y 2.0 [list \
-    [list cap cc1 $ota(miller) xota_za OUTP] \
-    [list cap cc2 $ota(miller) xota_zb OUTN] \
-    [list cap csp 8.11 CMO OUTP] \
-    [list cap csn 8.11 CMO OUTN] \
-    [list cap crp 8.11 xcmfb_rtp xcmfb_rbp] \
-    [list cap crn 8.11 xcmfb_rtn xcmfb_rbn] \
-    [list cap decouple_vcm 15 VCM VSS]]]
-set y [row $y 2.0 [list \
-    [list cap decouple_refp1 25 REFP VSS] \
-    [list cap decouple_refp2 25 REFP VSS] \
-    [list cap decouple_refn1 25 REFN VSS] \
-    [list cap decouple_refn2 25 REFN VSS] \
-    [list cap decouple_vcmi 25 VCMI VSS]]]
-
 # OTA
-# Matched pairs are interdigitated unit by unit (a for side 1, b for side 2).
+# Matched pairs are interdigitated unit by unit (a for side 1, b for side 2). The
+# top-plate switches and the input pair sit right above the array, so the summing
+# nodes stay short.
+set y [row $y 0.6 [list \
+    [list nmos top_p 6 0.13 4 VCMI PH1E sum_p VSS] \
+    [list nmos top_n 6 0.13 4 VCMI PH1E sum_n VSS]]]
+set y [row $y 1.0 [interleave pmos pair m {{xota_fa sum_n xota_tail xota_tail} {xota_fb sum_p xota_tail xota_tail}}]]
+
 set sinks [interleave nmos sink mn {{xota_fa BN VSS VSS} {xota_fb BN VSS VSS}}]
 set y [row $y 0.6 $sinks]
 
@@ -126,8 +117,6 @@ lappend cascodes \
     [list nmos mo2b {*}[finger stage2] xota_so2 xota_o1b VSS VSS]
 set y [row $y 0.6 $cascodes]
 
-set y [row $y 1.0 [interleave pmos pair m {{xota_fa sum_n xota_tail xota_tail} {xota_fb sum_p xota_tail xota_tail}}]]
-
 set loads [interleave pmos pcascode mc {{xota_o1a BPC xota_sa VDD} {xota_o1b BPC xota_sb VDD}}]
 lappend loads {*}[interleave pmos load ml {{OUTP CMI VDD VDD} {OUTN CMI VDD VDD}}]
 set y [row $y 1.0 $loads]
@@ -140,6 +129,22 @@ for {set index 0} {$index < [lindex $ota(tail) 2]} {incr index} {
 set half [expr {[llength $tails] / 2}]
 set y [row $y 1.0 [concat [lrange $tails 0 $half-1] $sources [lrange $tails $half end]]]
 
+# MILLER, SENSE AND DECOUPLING CAPACITORS
+set y [row $y 2.0 [list \
+    [list cap cc1 $ota(miller) xota_za OUTP] \
+    [list cap cc2 $ota(miller) xota_zb OUTN] \
+    [list cap csp 8.11 CMO OUTP] \
+    [list cap csn 8.11 CMO OUTN] \
+    [list cap crp 8.11 xcmfb_rtp xcmfb_rbp] \
+    [list cap crn 8.11 xcmfb_rtn xcmfb_rbn] \
+    [list cap decouple_vcm 15 VCM VSS]]]
+set y [row $y 2.0 [list \
+    [list cap decouple_refp1 25 REFP VSS] \
+    [list cap decouple_refp2 25 REFP VSS] \
+    [list cap decouple_refn1 25 REFN VSS] \
+    [list cap decouple_refn2 25 REFN VSS] \
+    [list cap decouple_vcmi 25 VCMI VSS]]]
+
 # SWITCHES
 set switches {}
 foreach side {p n} {
@@ -149,8 +154,6 @@ foreach side {p n} {
     }
 }
 lappend switches \
-    [list nmos top_p 6 0.13 4 VCMI PH1E sum_p VSS] \
-    [list nmos top_n 6 0.13 4 VCMI PH1E sum_n VSS] \
     [list nmos series_n_p 5 0.5 6 feedback_plate_p PH2 FBP VSS] \
     [list nmos series_n_n 5 0.5 6 feedback_plate_n PH2 FBN VSS] \
     [list nmos short_n 4 1 2 OUTP PH1 OUTN VSS]
@@ -195,7 +198,9 @@ foreach {name drain gate source} {
 set y [row $y 1.0 $switches]
 
 # TRUNKS, PORTS AND OUTPUT
-trunks $ports {VSS sum_p VDD sum_n VCMI}
+set inner {sum_p sum_n}
+foreach name {fa fb tail o1a o1b sa sb so1 so2 za zb} {lappend inner xota_$name}
+trunks $ports {VSS VDD} $inner
 select top cell
 puts "MDAC_BBOX [box values]"
 file mkdir build/layout
