@@ -17,7 +17,7 @@ SIM_AT := --at fast_range=$(FAST_RANGE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP
 
 all: build
 
-build: build/rtl/dither_lfsr.vvp
+build: build/rtl/dither_lfsr.vvp build/layout/mdac.gds
 
 build/rtl/dither_lfsr.vvp: rtl/dither_lfsr.sv
 	mkdir -p $(@D)
