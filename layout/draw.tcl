@@ -107,7 +107,12 @@ proc mos {type name width length fingers x y drain gate source bulk} {
 
     set xg [expr {$x + (1 - $fingers / 2.0) * $pitch}]
     set yg [expr {$y + $width / 2.0 + 0.22}]
-    pad metal2 $xg $yg 0.2 0.1
+    if {$fingers == 1} {
+        # A single finger's gate pads are too small for M2.d alone.
+        rect metal2 $x [expr {$yg - 0.1}] $xg [expr {$yg + 0.1}]
+        pad metal2 $x [expr {$y - $width / 2.0 - 0.22}] 0.4 0.1
+    }
+    pad metal2 $xg $yg 0.45 0.1
     pad via2 $xg $yg 0.1 0.1
     pad metal3 $xg $yg 0.14 0.15
     lappend draw::stubs [list top $gate $xg $yg metal3]

@@ -90,8 +90,8 @@ set y [row $y 1.0 [dummy_row dummy_top]]
 # top-plate switches and the input pair sit right above the array, so the summing
 # nodes stay short.
 set y [row $y 0.6 [list \
-    [list nmos top_p 6 0.13 4 VCMI PH1E sum_p VSS] \
-    [list nmos top_n 6 0.13 4 VCMI PH1E sum_n VSS]]]
+    [list nmos top_p 24 0.13 1 VCMI PH1E sum_p VSS] \
+    [list nmos top_n 24 0.13 1 VCMI PH1E sum_n VSS]]]
 set y [row $y 1.0 [interleave pmos pair m {{xota_fa sum_n xota_tail xota_tail} {xota_fb sum_p xota_tail xota_tail}}]]
 
 set sinks [interleave nmos sink mn {{xota_fa BN VSS VSS} {xota_fb BN VSS VSS}}]
@@ -146,29 +146,30 @@ set y [row $y 2.0 [list \
     [list cap decouple_vcmi 25 VCMI VSS]]]
 
 # SWITCHES
+# Single fingers of the schematic's width, as the switches are simulated.
 set switches {}
 foreach side {p n} {
     set upper [string toupper $side]
     for {set bit 0} {$bit < 8} {incr bit} {
-        lappend switches [list nmos sample_$side$bit 4 0.13 2 plate_$side$bit GATE$upper IN$upper VSS]
+        lappend switches [list nmos sample_$side$bit 8 0.13 1 plate_$side$bit GATE$upper IN$upper VSS]
     }
 }
 lappend switches \
-    [list nmos series_n_p 5 0.5 6 feedback_plate_p PH2 FBP VSS] \
-    [list nmos series_n_n 5 0.5 6 feedback_plate_n PH2 FBN VSS] \
-    [list nmos short_n 4 1 2 OUTP PH1 OUTN VSS]
+    [list nmos series_n_p 30 0.5 1 feedback_plate_p PH2 FBP VSS] \
+    [list nmos series_n_n 30 0.5 1 feedback_plate_n PH2 FBN VSS] \
+    [list nmos short_n 8 1 1 OUTP PH1 OUTN VSS]
 set y [row $y 0.6 $switches]
 
 set switches {}
 foreach side {p n} {
     set upper [string toupper $side]
     for {set bit 0} {$bit < 8} {incr bit} {
-        lappend switches [list nmos refn_$side$bit 2 0.13 2 plate_$side$bit REFN_GATE_$upper$bit REFN VSS]
+        lappend switches [list nmos refn_$side$bit 4 0.13 1 plate_$side$bit REFN_GATE_$upper$bit REFN VSS]
     }
     lappend switches \
-        [list nmos dither_refn_$side 1 0.13 2 dither_plate_$side DITHER_REFN_GATE_$upper REFN VSS] \
-        [list nmos dither_hold_$side 1.5 1 2 dither_plate_$side DITHER_HOLD VCM VSS] \
-        [list nmos reset_$side 2 1 2 feedback_plate_$side PH1 VCM VSS]
+        [list nmos dither_refn_$side 2 0.13 1 dither_plate_$side DITHER_REFN_GATE_$upper REFN VSS] \
+        [list nmos dither_hold_$side 3 1 1 dither_plate_$side DITHER_HOLD VCM VSS] \
+        [list nmos reset_$side 4 1 1 feedback_plate_$side PH1 VCM VSS]
 }
 foreach {name drain gate source} {
     s1pn xcmfb_rbp PH1 VCM  s2pn xcmfb_rtp PH1 BCM  s1nn xcmfb_rbn PH1 VCM  s2nn xcmfb_rtn PH1 BCM
@@ -182,13 +183,13 @@ set switches {}
 foreach side {p n} {
     set upper [string toupper $side]
     for {set bit 0} {$bit < 8} {incr bit} {
-        lappend switches [list pmos refp_$side$bit 4 0.13 2 plate_$side$bit REFP_GATE_$upper$bit REFP VDD]
+        lappend switches [list pmos refp_$side$bit 8 0.13 1 plate_$side$bit REFP_GATE_$upper$bit REFP VDD]
     }
     lappend switches \
-        [list pmos dither_refp_$side 2 0.13 2 dither_plate_$side DITHER_REFP_GATE_$upper REFP VDD] \
-        [list pmos series_p_$side 5 0.13 2 feedback_plate_$side PH2B FB$upper VDD]
+        [list pmos dither_refp_$side 4 0.13 1 dither_plate_$side DITHER_REFP_GATE_$upper REFP VDD] \
+        [list pmos series_p_$side 10 0.13 1 feedback_plate_$side PH2B FB$upper VDD]
 }
-lappend switches [list pmos short_p 4 0.5 2 OUTP PH1B OUTN VDD]
+lappend switches [list pmos short_p 8 0.5 1 OUTP PH1B OUTN VDD]
 foreach {name drain gate source} {
     s1pp xcmfb_rbp PH1B VCM  s2pp xcmfb_rtp PH1B BCM  s1np xcmfb_rbn PH1B VCM  s2np xcmfb_rtn PH1B BCM
     s3pp xcmfb_rbp PH2B OUTP  s4pp xcmfb_rtp PH2B CMO  s3np xcmfb_rbn PH2B OUTN  s4np xcmfb_rtn PH2B CMO
