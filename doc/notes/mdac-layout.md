@@ -30,7 +30,7 @@ From the bottom up:
 - the switches: sampling, series and output short (NMOS); DAC NMOS, dither, reset and CMFB
   NMOS; DAC PMOS, dither PMOS, series PMOS, output short PMOS and CMFB PMOS.
 
-The core is 304.6 um by 457.1 um, 139,240 um2 (`mdac.area_um2` of the run below). Much of it
+The core is 304.6 um by 507.1 um, 154,470 um2 (`mdac.area_um2` of the run below). Much of it
 is channel and trunk area.
 
 ## Matching
@@ -48,8 +48,7 @@ is channel and trunk area.
 - Every OTA device keeps the schematic's width per finger (see the failures below). The OTA
   sizes are named at the top of the OTA part of layout/mdac.tcl as total width, length,
   units and fingers per unit, so a resize is one line.
-- The switches are split into two fingers (the top-plate switches four, the NMOS series
-  switches six) with the schematic's total width and length; the CMFB switches stay single.
+- The switches are single fingers of the schematic's width, as they are simulated.
 
 ## Summing nodes
 
@@ -57,32 +56,32 @@ The top-plate switches and the input pair sit right above the array, so the summ
 trunks span only the array and those two rows. In every channel the summing-node track is
 the one nearest the devices and VSS runs beside it. No switch-gate track shares a channel
 with a summing node: PH1E runs in the channel above the top-plate switches, the summing
-nodes in the one below. Extracted coupling from `sum_p` to PH1E is 0.6 fF, to `sum_n`
-14 fF and to VSS 57 fF, of 111 fF in all on `sum_p` (114 fF on `sum_n`).
+nodes in the one below. Extracted coupling from `sum_p` to PH1E is 0.3 fF, to `sum_n`
+16 fF and to VSS 62 fF, of 117 fF in all on `sum_p` (120 fF on `sum_n`).
 
 ## Extracted results
 
 `signoff run signoff/mdac.toml -j 2` passes drc, lvs (169 devices, 63 ports), pex and the
-locked row. Wiring is 7,850 fF (`mdac.wiring_fF`).
+locked row. Wiring is 8,027 fF (`mdac.wiring_fF`).
 
 Loop bench on the extracted core, `signoff sim signoff/keivo.toml loop --corner tt,ss,ff`
 (mdacdrive and bias schematic):
 
 | Corner | Range | PM (deg) | CM PM (deg) | UGF (MHz) | DC gain (dB) |
 |---|---|---|---|---|---|
-| tt | fast | 72.4 | 111.9 | 61.3 | 74.2 |
-| tt | slow | 64.4 | 111.6 | 25.9 | 77.7 |
-| ss | fast | 73.3 | 105.2 | 61.1 | 72.9 |
-| ss | slow | 63.7 | 107.6 | 26.7 | 79.4 |
-| ff | fast | 65.2 | 113.6 | 58.4 | 71.5 |
-| ff | slow | 62.1 | 113.0 | 24.6 | 74.6 |
+| tt | fast | 72.4 | 111.5 | 60.8 | 74.2 |
+| tt | slow | 64.3 | 111.3 | 25.6 | 77.7 |
+| ss | fast | 75.0 | 104.7 | 60.8 | 72.9 |
+| ss | slow | 64.3 | 107.2 | 26.5 | 79.4 |
+| ff | fast | 65.1 | 113.2 | 57.8 | 71.5 |
+| ff | slow | 62.0 | 112.7 | 24.3 | 74.6 |
 
 Noise bench at tt, 105 C, `signoff sim signoff/keivo.toml noise --corner tt`:
 
 | Netlist | Range | Input noise (uV) | Cp (fF) | OTA first stage (uV) | Gain |
 |---|---|---|---|---|---|
-| extracted | fast | 163.7 | 333 | 94.5 | 3.994 |
-| extracted | slow | 163.3 | 315 | 96.0 | 3.996 |
+| extracted | fast | 163.8 | 343 | 94.7 | 3.994 |
+| extracted | slow | 163.5 | 326 | 96.2 | 3.996 |
 | schematic, no wire loads | fast | 163.5 | 245 | 91.1 | 3.992 |
 | schematic, no wire loads | slow | 162.7 | 223 | 93.1 | 3.994 |
 
@@ -106,9 +105,10 @@ refuses ideal elements, and keivo.toml now simulates the extracted core in every
   around the open gate end fall short. Gates are now contacted at both ends.
 - **M2.b (286, then 572).** From 0.42 um of length, the generator runs the strip vias to
   within 0.15 um of the joined gate bar. Strip vias now cover 70% of the strip.
-- **M2.d (156, then 22).** The guard-ring tap pad was 0.09 um2; it is now 0.3 by 0.5 um.
-  The 1 um fingers' strips became too short with the 70% vias and are padded to 0.24 by
-  0.62 um (a 0.75 um tall pad hit the gate via pads, M2.b, 32).
+- **M2.d (156, then 22, then 56).** The guard-ring tap pad was 0.09 um2; it is now 0.3 by
+  0.5 um. The 1 um fingers' strips became too short with the 70% vias and are padded to
+  0.24 by 0.62 um (a 0.75 um tall pad hit the gate via pads, M2.b, 32). Drawn as single
+  fingers, the 0.13 um switches had lone gate contact pads of 0.12 um2, now widened.
 - **A stale GDS.** A Tcl error stopped Magic before it wrote the GDS, and the old one went
   on to the checks. make now deletes it first and fails when Magic writes none.
 - **Loop gain 16 dB low, PM 30.6 deg at ss slow on the extraction.** The first layout drew
@@ -127,8 +127,6 @@ refuses ideal elements, and keivo.toml now simulates the extracted core in every
 
 ## Open
 
-- The switches have two or more fingers where the schematic has one. Sizes agree, but the
-  model's finger terms differ slightly; not simulated apart.
-- The outputs carry 305 fF (OUTP) and 236 fF (OUTN) of wiring, most of it on their long
+- The outputs carry 314 fF (OUTP) and 250 fF (OUTN) of wiring, most of it on their long
   tracks to the switch rows.
 - The stage, ramp and startup benches have not been run on the extracted core.
