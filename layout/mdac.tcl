@@ -13,39 +13,6 @@ foreach side {P N} {
     }
 }
 
-# OTA SIZES
-# Total width and length (um) of each schematic device, then units and fingers a unit.
-# Fingers keep the schematic's width per finger: the model's narrow-width terms set the
-# ratio of the sinks gated by O1A and O1B to the second stage, and with other fingers the
-# output common mode moved by 83 mV and the loop gain fell by 16 dB.
-set ota(pair)     {100 0.2 5 2}      ;# m1, m2
-set ota(tail)     {336 0.5 3 14}     ;# mt
-set ota(source)   {104 0.5 13 1}     ;# ms1, ms2
-set ota(pcascode) {78 0.3 13 1}      ;# mc1, mc2
-set ota(ncascode) {120 1 5 6}        ;# mnc1, mnc2
-set ota(sink)     {162 2 3 9}        ;# mn1, mn2
-set ota(cmsink)   {8 0.2 1 4}        ;# mk1a to mk4d
-set ota(stage2)   {24 0.2 1 12}      ;# mo1a to mo2b
-set ota(load)     {100 0.5 4 10}     ;# ml1, ml2
-set ota(zero)     {1 1.5}            ;# rz1, rz2 (w, l)
-set ota(miller)   33                 ;# cc1, cc2 side
-
-proc finger {key} {
-    lassign $::ota($key) width length units fingers
-    return [list [grid [expr {$width / double($units * $fingers)}]] $length $fingers]
-}
-
-# Units of a matched pair in the order a b b a a b b a ...
-proc interleave {type key name nets} {
-    set units {}
-    set count [lindex $::ota($key) 2]
-    for {set index 0} {$index < 2 * $count} {incr index} {
-        set pick [expr {(($index + 1) / 2) % 2}]
-        lappend units [list $type ${name}[lindex {a b} $pick][incr seen($pick)] {*}[finger $key] {*}[lindex $nets $pick]]
-    }
-    return $units
-}
-
 # CAPACITOR ARRAY
 # Rows from the top: P, N, N, P inside a ring of dummies. Each 150 fF unit has one square in
 # an outer row and its twin point-mirrored in the other, and so have the feedback squares,
@@ -84,6 +51,39 @@ set y [row $y 1.0 [array_row N b]]
 set y [row $y 1.0 [array_row N a]]
 set y [row $y 1.0 [array_row P a]]
 set y [row $y 1.0 [dummy_row dummy_top]]
+
+# OTA SIZES
+# Total width and length (um) of each schematic device, then units and fingers a unit.
+# Fingers keep the schematic's width per finger: the model's narrow-width terms set the
+# ratio of the sinks gated by O1A and O1B to the second stage, and with other fingers the
+# output common mode moved by 83 mV and the loop gain fell by 16 dB.
+set ota(pair)     {100 0.2 5 2}      ;# m1, m2
+set ota(tail)     {336 0.5 3 14}     ;# mt
+set ota(source)   {104 0.5 13 1}     ;# ms1, ms2
+set ota(pcascode) {78 0.3 13 1}      ;# mc1, mc2
+set ota(ncascode) {120 1 5 6}        ;# mnc1, mnc2
+set ota(sink)     {162 2 3 9}        ;# mn1, mn2
+set ota(cmsink)   {8 0.2 1 4}        ;# mk1a to mk4d
+set ota(stage2)   {24 0.2 1 12}      ;# mo1a to mo2b
+set ota(load)     {100 0.5 4 10}     ;# ml1, ml2
+set ota(zero)     {1 1.5}            ;# rz1, rz2 (w, l)
+set ota(miller)   33                 ;# cc1, cc2 side
+
+proc finger {key} {
+    lassign $::ota($key) width length units fingers
+    return [list [grid [expr {$width / double($units * $fingers)}]] $length $fingers]
+}
+
+# Units of a matched pair in the order a b b a a b b a ...
+proc interleave {type key name nets} {
+    set units {}
+    set count [lindex $::ota($key) 2]
+    for {set index 0} {$index < 2 * $count} {incr index} {
+        set pick [expr {(($index + 1) / 2) % 2}]
+        lappend units [list $type ${name}[lindex {a b} $pick][incr seen($pick)] {*}[finger $key] {*}[lindex $nets $pick]]
+    }
+    return $units
+}
 
 # OTA
 # Matched pairs are interdigitated unit by unit (a for side 1, b for side 2). The
@@ -201,6 +201,7 @@ set y [row $y 1.0 $switches]
 # TRUNKS, PORTS AND OUTPUT
 set inner {sum_p sum_n}
 foreach name {fa fb tail o1a o1b sa sb so1 so2 za zb} {lappend inner xota_$name}
+lappend inner OUTP OUTN
 trunks $ports {VSS VDD} $inner
 select top cell
 puts "MDAC_BBOX [box values]"
