@@ -14,8 +14,8 @@ Devices sit in horizontal rows. Every terminal leaves its device on a vertical s
 channel above the row (drains and gates) or below it (sources and guard rings): Metal3 from
 transistors and resistors, Metal5 from capacitors. Each net has one Metal4 track in each
 channel it uses, and nets that meet in more than one channel are joined on vertical Metal5
-trunks. The summing nodes and the OTA's inner nets have their trunks left of the rows, all
-others right of them. A transistor's gate is picked up over its first source strip, where
+trunks. The summing nodes, the OTA's inner nets and its outputs have their trunks left of
+the rows, all others right of them. A transistor's gate is picked up over its first source strip, where
 no drain stub passes, so the gate and drain stubs of a row never meet.
 
 From the bottom up:
@@ -53,35 +53,36 @@ is channel and trunk area.
 ## Summing nodes
 
 The top-plate switches and the input pair sit right above the array, so the summing-node
-trunks span only the array and those two rows. In every channel the summing-node track is
-the one nearest the devices and VSS runs beside it. No switch-gate track shares a channel
-with a summing node: PH1E runs in the channel above the top-plate switches, the summing
-nodes in the one below. Extracted coupling from `sum_p` to PH1E is 0.3 fF, to `sum_n`
+trunks span only the array and those two rows, left of everything else. In every channel
+the summing-node tracks are the ones nearest the devices. In the array's channels VSS runs
+beside them, and below the top-plate switches VSS runs beside `sum_n`, which lies next to
+`sum_p`. No switch-gate track shares a channel with a summing node: PH1E runs in the
+channel above the top-plate switches, the summing nodes in the one below. Extracted coupling from `sum_p` to PH1E is 0.3 fF, to `sum_n`
 16 fF and to VSS 62 fF, of 117 fF in all on `sum_p` (120 fF on `sum_n`).
 
 ## Extracted results
 
 `signoff run signoff/mdac.toml -j 2` passes drc, lvs (169 devices, 63 ports), pex and the
-locked row. Wiring is 8,027 fF (`mdac.wiring_fF`).
+locked row. Wiring is 7,887 fF (`mdac.wiring_fF`).
 
 Loop bench on the extracted core, `signoff sim signoff/keivo.toml loop --corner tt,ss,ff`
 (mdacdrive and bias schematic):
 
 | Corner | Range | PM (deg) | CM PM (deg) | UGF (MHz) | DC gain (dB) |
 |---|---|---|---|---|---|
-| tt | fast | 72.4 | 111.5 | 60.8 | 74.2 |
-| tt | slow | 64.3 | 111.3 | 25.6 | 77.7 |
-| ss | fast | 75.0 | 104.7 | 60.8 | 72.9 |
-| ss | slow | 64.3 | 107.2 | 26.5 | 79.4 |
-| ff | fast | 65.1 | 113.2 | 57.8 | 71.5 |
-| ff | slow | 62.0 | 112.7 | 24.3 | 74.6 |
+| tt | fast | 73.0 | 110.6 | 61.4 | 74.2 |
+| tt | slow | 64.7 | 110.6 | 25.9 | 77.7 |
+| ss | fast | 75.5 | 102.9 | 61.3 | 72.9 |
+| ss | slow | 64.6 | 106.1 | 26.8 | 79.4 |
+| ff | fast | 65.6 | 112.5 | 58.5 | 71.5 |
+| ff | slow | 62.3 | 112.2 | 24.6 | 74.6 |
 
 Noise bench at tt, 105 C, `signoff sim signoff/keivo.toml noise --corner tt`:
 
 | Netlist | Range | Input noise (uV) | Cp (fF) | OTA first stage (uV) | Gain |
 |---|---|---|---|---|---|
-| extracted | fast | 163.8 | 343 | 94.7 | 3.994 |
-| extracted | slow | 163.5 | 326 | 96.2 | 3.996 |
+| extracted | fast | 164.2 | 342 | 94.9 | 3.994 |
+| extracted | slow | 163.9 | 326 | 96.5 | 3.996 |
 | schematic, no wire loads | fast | 163.5 | 245 | 91.1 | 3.992 |
 | schematic, no wire loads | slow | 162.7 | 223 | 93.1 | 3.994 |
 
@@ -127,6 +128,6 @@ refuses ideal elements, and keivo.toml now simulates the extracted core in every
 
 ## Open
 
-- The outputs carry 314 fF (OUTP) and 250 fF (OUTN) of wiring, most of it on their long
-  tracks to the switch rows.
+- The outputs carry 207 fF (OUTP) and 187 fF (OUTN) of wiring, 49 fF of it between them,
+  on their long tracks to the switch rows.
 - The stage, ramp and startup benches have not been run on the extracted core.
