@@ -169,7 +169,6 @@ proc row {y gap units} {
         set down [expr {max($down, $below)}]
     }
 
-    set draw::stubs {}
     set x 0
     set placed {}
     foreach unit $units {
@@ -179,8 +178,8 @@ proc row {y gap units} {
     }
     set draw::right [expr {max($draw::right, $x)}]
 
-    # Lay out once to learn the bottom channel's height, then draw for real.
-    set bottom_nets [channel_nets bottom [row_stubs $placed 0 1]]
+    # The bottom channel's height comes from its nets, before anything is drawn.
+    set bottom_nets [channel_nets bottom [row_stubs $placed]]
     set ycentre [expr {$y + 1.0 + [llength $bottom_nets] * $draw::pitch + $down}]
     set draw::stubs {}
     foreach item $placed {
@@ -197,7 +196,7 @@ proc row {y gap units} {
 }
 
 # The stubs that a row would make, without drawing it
-proc row_stubs {placed xoffset yoffset} {
+proc row_stubs {placed} {
     set stubs {}
     foreach item $placed {
         lassign $item xu unit
