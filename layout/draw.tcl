@@ -10,6 +10,7 @@ namespace eval draw {
     variable pitch 0.8      ;# track pitch
     variable right 0        ;# right edge of all rows
     variable trunk_pitch 1.0
+    variable least_tracks 0 ;# bottom channel height of a row, in tracks, at least
 }
 
 proc grid {value} {
@@ -180,7 +181,8 @@ proc row {y gap units} {
 
     # The bottom channel's height comes from its nets, before anything is drawn.
     set bottom_nets [channel_nets bottom [row_stubs $placed]]
-    set ycentre [expr {$y + 1.0 + [llength $bottom_nets] * $draw::pitch + $down}]
+    set tracks [expr {max([llength $bottom_nets], $draw::least_tracks)}]
+    set ycentre [expr {$y + 1.0 + $tracks * $draw::pitch + $down}]
     set draw::stubs {}
     foreach item $placed {
         lassign $item xu unit

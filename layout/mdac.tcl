@@ -44,13 +44,17 @@ proc dummy_row {name} {
     return $units
 }
 
+# Every row above the bottom dummies gets the bottom channel of a row with a dither unit,
+# so the active rows keep one pitch and both sides one centre.
 set y 0
 set y [row $y 1.0 [dummy_row dummy_bottom]]
+set draw::least_tracks 11
 set y [row $y 1.0 [array_row P b]]
 set y [row $y 1.0 [array_row N b]]
 set y [row $y 1.0 [array_row N a]]
 set y [row $y 1.0 [array_row P a]]
 set y [row $y 1.0 [dummy_row dummy_top]]
+set draw::least_tracks 0
 
 # OTA SIZES
 # Total width and length (um) of each schematic device, then units and fingers a unit.
