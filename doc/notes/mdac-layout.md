@@ -15,8 +15,8 @@ channel above the row (drains and gates) or below it (sources and guard rings): 
 transistors and resistors, Metal5 from capacitors. Each net has one Metal4 track in each
 channel it uses, and nets that meet in more than one channel are joined on vertical Metal5
 trunks. The summing nodes, the OTA's inner nets and its outputs have their trunks left of
-the rows, all others right of them. A transistor's gate is picked up over its first source strip, where
-no drain stub passes, so the gate and drain stubs of a row never meet.
+the rows, all others right of them. A transistor's gate is picked up over its first source
+strip, where no drain stub passes, so the gate and drain stubs of a row never meet.
 
 From the bottom up:
 
@@ -30,7 +30,7 @@ From the bottom up:
 - the switches: sampling, series and output short (NMOS); DAC NMOS, dither, reset and CMFB
   NMOS; DAC PMOS, dither PMOS, series PMOS, output short PMOS and CMFB PMOS.
 
-The core is 304.6 um by 507.1 um, 154,470 um2 (`mdac.area_um2` of the run below). Much of it
+The core is 304.6 um by 516.7 um, 157,400 um2 (`mdac.area_um2` of the run below). Much of it
 is channel and trunk area.
 
 ## Matching
@@ -38,8 +38,11 @@ is channel and trunk area.
 - Capacitor array: rows P, N, N, P from the top. Each 150 fF unit has one 7.02 um square in
   an outer row of its side and its twin point-mirrored about the array centre in the other,
   and so have the two pairs of feedback squares, so every sampling and feedback capacitor of
-  a side has the array's centre as its centroid. The dither square of each side sits next
-  to the centre column with a dummy at its mirror place. Dummies have both plates on VSS.
+  a side has the array's centre as its centroid. The active rows keep one pitch (their
+  channels are all as tall as the tallest), so both sides share that centre. The dither
+  square of each side sits next to the centre column with a dummy at its mirror place.
+  Dummies have both plates on VSS. The bottom dummy row sits 0.8 um closer to its
+  neighbour than the other rows do.
 - OTA pairs are interdigitated unit by unit in the order a b b a a b b a: the input pair (5
   units of 2 fingers of 10 um each side), the folding sources and PMOS cascodes (13
   single-finger units each side), the NMOS cascodes (5 units of 6 fingers), the sinks (3
@@ -57,13 +60,14 @@ trunks span only the array and those two rows, left of everything else. In every
 the summing-node tracks are the ones nearest the devices. In the array's channels VSS runs
 beside them, and below the top-plate switches VSS runs beside `sum_n`, which lies next to
 `sum_p`. No switch-gate track shares a channel with a summing node: PH1E runs in the
-channel above the top-plate switches, the summing nodes in the one below. Extracted coupling from `sum_p` to PH1E is 0.3 fF, to `sum_n`
-16 fF and to VSS 62 fF, of 117 fF in all on `sum_p` (120 fF on `sum_n`).
+channel above the top-plate switches, the summing nodes in the one below. Extracted
+coupling from `sum_p` to PH1E is 0.3 fF, to `sum_n` 17 fF and to VSS 62 fF, of 118 fF in
+all on `sum_p` (121 fF on `sum_n`).
 
 ## Extracted results
 
 `signoff run signoff/mdac.toml -j 2` passes drc, lvs (169 devices, 63 ports), pex and the
-locked row. Wiring is 7,887 fF (`mdac.wiring_fF`).
+locked row. Wiring is 7,905 fF (`mdac.wiring_fF`).
 
 Loop bench on the extracted core, `signoff sim signoff/keivo.toml loop --corner tt,ss,ff`
 (mdacdrive and bias schematic):
@@ -73,18 +77,19 @@ Loop bench on the extracted core, `signoff sim signoff/keivo.toml loop --corner 
 | tt | fast | 73.0 | 110.6 | 61.4 | 74.2 |
 | tt | slow | 64.7 | 110.6 | 25.9 | 77.7 |
 | ss | fast | 75.5 | 102.9 | 61.3 | 72.9 |
-| ss | slow | 64.6 | 106.1 | 26.8 | 79.4 |
-| ff | fast | 65.6 | 112.5 | 58.5 | 71.5 |
-| ff | slow | 62.3 | 112.2 | 24.6 | 74.6 |
+| ss | slow | 64.7 | 106.1 | 26.7 | 79.4 |
+| ff | fast | 65.6 | 112.5 | 58.4 | 71.5 |
+| ff | slow | 62.4 | 112.2 | 24.6 | 74.6 |
 
-Noise bench at tt, 105 C, `signoff sim signoff/keivo.toml noise --corner tt`:
+Noise bench at tt, 105 C, `signoff sim signoff/keivo.toml noise --corner tt` (with
+`--schematic` for the schematic rows):
 
 | Netlist | Range | Input noise (uV) | Cp (fF) | OTA first stage (uV) | Gain |
 |---|---|---|---|---|---|
-| extracted | fast | 164.2 | 342 | 94.9 | 3.994 |
-| extracted | slow | 163.9 | 326 | 96.5 | 3.996 |
-| schematic, no wire loads | fast | 163.5 | 245 | 91.1 | 3.992 |
-| schematic, no wire loads | slow | 162.7 | 223 | 93.1 | 3.994 |
+| extracted | fast | 164.3 | 344 | 94.9 | 3.994 |
+| extracted | slow | 164.0 | 327 | 96.5 | 3.996 |
+| schematic, no wire loads | fast | 164.5 | 245 | 93.0 | 3.992 |
+| schematic, no wire loads | slow | 163.7 | 223 | 94.9 | 3.994 |
 
 The wire-load estimates (cparasitic) are gone from mdac, ota and cmfb, because signoff's LVS
 refuses ideal elements, and keivo.toml now simulates the extracted core in every bench.
@@ -117,7 +122,7 @@ refuses ideal elements, and keivo.toml now simulates the extracted core in every
   narrow-width terms changed the ratio of the common-mode sinks to the second stage: at ss
   slow the extracted output common mode sat at 0.637 V against 0.554 V on the schematic and
   the DC gain fell from 79.4 to 62.9 dB. With the schematic's finger widths the extracted
-  figures match the schematic's.
+  DC gain is the schematic's again (79.4 dB at ss slow).
 - **Noise bench could not read the flat core.** benches/noise.py looked for an `ota`
   instance. It now tells the first and second stage of the flat core apart by the labelled
   nets (every drawn net carries its schematic name, `xota_fa` for `xota/fa`).
