@@ -37,5 +37,10 @@ test: build
 signoff: build
 	signoff run signoff/keivo.toml -j $(JOBS)
 
+# Crossed corners, run once outside CI and recorded in the crossed-corners note
+.PHONY: crossed
+crossed: build
+	signoff sim signoff/crossed/keivo-crossed.toml thresholds loop noise otacm --out build/crossed -j $(JOBS)
+
 clean:
 	rm -rf build

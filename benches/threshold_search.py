@@ -49,3 +49,43 @@ def worst_error(measured, ideal):
         raise DecisionError(f"thresholds not all measured: {measured!r}")
     index = int(np.argmax(np.abs(errors)))
     return index, float(abs(errors[index])), errors
+
+
+def cycle_decisions(times, outputs, read_times, vdd):
+    """Decision of comparator j read at read_times[j], from one multi-cycle record.
+
+    outputs[j] is the OUT waveform of comparator j on the common time axis.
+    A read time outside the record, or a record that is not increasing in
+    time, is an error rather than an extrapolation.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 2 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise DecisionError("time axis missing, garbled or not increasing")
+    if len(outputs) != len(read_times):
+        raise DecisionError(f"{len(outputs)} outputs against {len(read_times)} read times")
+    answer = []
+    for output, instant in zip(outputs, read_times):
+        output = np.asarray(output, dtype=float)
+        if output.shape != times.shape:
+            raise DecisionError(f"output of {output.size} points on a time axis of {times.size}")
+        if not times[0] <= instant <= times[-1]:
+            raise DecisionError(f"read time {instant:.4g} s outside the record")
+        answer.append(decision(np.interp(instant, times, output), vdd))
+    return np.array(answer)
+
+
+def refine(decide, found, window, steps):
+    """Thresholds searched again within found +- window.
+
+    A threshold that ends in an outer bin may lie outside the window, so it is
+    an error rather than a figure.
+    """
+    found = np.array(found, dtype=float, ndmin=1)
+    if window <= 0:
+        raise ValueError("window must be positive")
+    refined = search(decide, found - window, found + window, steps)
+    margin = window - window / 2 ** steps
+    outside = np.abs(refined - found) >= margin - 1e-9
+    if np.any(outside):
+        raise DecisionError(f"thresholds {np.flatnonzero(outside).tolist()} reach the edge of the +-{window} mV window")
+    return refined

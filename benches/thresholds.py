@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from threshold_search import DecisionError, decision, search, worst_error  # noqa: E402
+from threshold_search import DecisionError, cycle_decisions, decision, refine, search, worst_error  # noqa: E402
 from wrdata import figure  # noqa: E402
 
 LIBRARY = "/usr/local/lib/libngspice.so"
@@ -21,6 +21,11 @@ STEPS = 10
 CYCLES = 2
 SETTLE = 5e-9
 MAX_STEP = 1e-9
+SHARED_WINDOW_MV = 4.0
+SHARED_STEPS = 4
+SHARED_CYCLES = len(IDEAL_MV) + 1
+TICK = 50e-12
+TICK_SPAN = (-0.1e-9, 1.5e-9)
 
 # Edges are 100 ps, times are 50% points
 TIMING = {
@@ -46,6 +51,34 @@ def pulse(high_first, level, fall_or_rise, back, period):
     return f"pulse({first} {second} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})"
 
 
+def shared_times(fast):
+    """Read instant of each cycle of the shared-input run, and the edge of the input after it."""
+    timing = TIMING[fast]
+    reads = [cycle * timing["period"] + timing["latch_rise"] + SETTLE for cycle in range(SHARED_CYCLES)]
+    return reads, [read + 1e-9 for read in reads]
+
+
+def shared_source(name, sign, fast):
+    _, changes = shared_times(fast)
+    points = [f"0 {{0.55{sign}vshared0/2}}"]
+    for cycle, change in enumerate(changes[:-1]):
+        points.append(f"{change:.6g} {{0.55{sign}vshared{cycle}/2}}")
+        points.append(f"{change + 1e-9:.6g} {{0.55{sign}vshared{cycle + 1}/2}}")
+    return f"{name} {name}_source 0 pwl(" + " ".join(points) + ")"
+
+
+def ticks(fast):
+    """A PWL into 1k ohm whose corners hold the time step near every LATCH edge."""
+    timing = TIMING[fast]
+    points, level = [], 0
+    for cycle in range(SHARED_CYCLES):
+        start = cycle * timing["period"] + timing["latch_rise"] + TICK_SPAN[0]
+        for index in range(int(round((TICK_SPAN[1] - TICK_SPAN[0]) / TICK)) + 1):
+            points.append(f"{start + index * TICK:.6g} {level}")
+            level = 1 - level
+    return "vtick tick 0 pwl(" + " ".join(points) + ")"
+
+
 def deck(header, netlist, fast, vdd):
     timing = TIMING[fast]
     period = timing["period"]
@@ -55,6 +88,8 @@ def deck(header, netlist, fast, vdd):
         f'.include "{netlist}"',
         f".param fast_range={fast}",
         *(f".param vin{index}={value / 1000:.6g}" for index, value in enumerate(IDEAL_MV)),
+        *(f".param vshared{cycle}=0" for cycle in range(SHARED_CYCLES)),
+        ".param rown=200 rlink=1e9",
         "",
         "* SUPPLY AND REFERENCES",
         "vdd vdd 0 {vdd}",
@@ -86,6 +121,21 @@ def deck(header, netlist, fast, vdd):
         f"vlatch latch_source 0 {pulse(False, '{vdd}', timing['latch_rise'], timing['ph2_fall'], period)}",
         "rlatch latch_source latch 100",
         "",
+        "* STEP CONTROL",
+        "* The step must not grow across the regeneration of the latches, where the",
+        "* models can run to NaN within one oversized step and the run cannot recover.",
+        ticks(fast),
+        "rtick tick 0 1k",
+        "",
+        "* SHARED INPUT",
+        "* Each comparator has its own input during the search. The shared-input pass",
+        "* opens those and ties every comparator to this one source, so that the taps",
+        "* take the charge of all eight bottom plates as they do in the stage.",
+        shared_source("vsharedp", "+", fast),
+        "rsharedp vsharedp_source sharedp 25",
+        shared_source("vsharedn", "-", fast),
+        "rsharedn vsharedn_source sharedn 25",
+        "",
         "* LADDER",
         "xladder refp refn T7N T5N T3N T1N T1P T3P T5P T7P 0 ladder",
         "",
@@ -94,17 +144,19 @@ def deck(header, netlist, fast, vdd):
     for index, (tap_p, tap_n) in enumerate(TAPS):
         lines += [
             f"vinp{index} inp{index}_source 0 {{0.55+vin{index}/2}}",
-            f"rinp{index} inp{index}_source inp{index} 200",
+            f"rinp{index} inp{index}_source inp{index} {{rown}}",
+            f"rlinkp{index} sharedp inp{index} {{rlink}}",
             f"vinn{index} inn{index}_source 0 {{0.55-vin{index}/2}}",
-            f"rinn{index} inn{index}_source inn{index} 200",
+            f"rinn{index} inn{index}_source inn{index} {{rown}}",
+            f"rlinkn{index} sharedn inn{index} {{rlink}}",
             f"xcomparator{index} inp{index} inn{index} gatep gaten {tap_p} {tap_n} vcmi ph1e ph2 latch fast biasp out{index} vdd 0 comparator",
         ]
     lines += [
         "",
         "* START-UP STATE",
-        "* Without it the operating point leaves every SR latch at its metastable point, and the",
-        "* first cycle starts from a state that only numerical noise resolves.",
-        ".nodeset " + " ".join(f"v(xcomparator{index}.q)=0 v(xcomparator{index}.qb)={vdd:.4g}" for index in range(len(TAPS))),
+        "* The operating point is solved with every SR latch held in one state. A nodeset",
+        "* is not enough, since gmin stepping still lands on the metastable point.",
+        ".ic " + " ".join(f"v(xcomparator{index}.q)=0 v(xcomparator{index}.qb)={vdd:.4g}" for index in range(len(TAPS))),
         "",
         ".save " + " ".join(f"v(out{index})" for index in range(len(TAPS))),
         ".end",
@@ -210,13 +262,37 @@ def main():
             return answer
 
         found = search(decide, IDEAL_MV - WINDOW_MV, IDEAL_MV + WINDOW_MV, STEPS)
-        _, worst, errors = worst_error(found, IDEAL_MV)
+        _, worst_own, _ = worst_error(found, IDEAL_MV)
+
+        reads, _ = shared_times(fast)
+        shared_stop = reads[-1]
+        session.command("alterparam rown=1e9")
+        session.command("alterparam rlink=1")
+
+        def decide_shared(inputs_mv):
+            for cycle in range(SHARED_CYCLES):
+                value = inputs_mv[max(cycle - 1, 0)]
+                session.command(f"alterparam vshared{cycle}={value / 1000:.7g}")
+            session.command("reset")
+            session.command(f"tran 20p {shared_stop:.6g} 0 {MAX_STEP:.3g}")
+            times = session.vector("time")
+            if abs(times[-1] - shared_stop) > 1e-12:
+                raise SimulationError(f"transient ended at {times[-1]:.4g} s, not {shared_stop:.4g} s")
+            outputs = [session.vector(f"v(out{index})") for index in range(len(TAPS))]
+            answer = cycle_decisions(times, outputs, reads[1:], vdd)
+            session.command("destroy all")
+            return answer
+
+        shared = refine(decide_shared, found, SHARED_WINDOW_MV, SHARED_STEPS)
+        _, worst, errors = worst_error(shared, IDEAL_MV)
     except (OSError, SimulationError, DecisionError) as error:
         print(f"thresholds: {error}", file=sys.stderr)
         return 1
     seconds = time.monotonic() - started
 
     figure("error_mv", worst)
+    figure("error_own_mv", worst_own)
+    figure("kick_mv", float(np.max(np.abs(shared - found))))
     for index, error in enumerate(errors):
         figure(f"error_d{index}_mv", error)
     figure("seconds", seconds)

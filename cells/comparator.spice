@@ -15,8 +15,11 @@ xcsp topp bottomp cap_cmim w=10u l=10u   ; 152 fF, MIM plate on the floating sid
 xcsn topn bottomn cap_cmim w=10u l=10u
 
 * TOP-PLATE RESET
-xmrp topp PH1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmrn topn PH1E VCMI VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* Wider than the 3.3 um that matches the top-plate time constant of the MDAC, to make
+* up for the 2 um sampling switch, four times slower on its capacitor than the MDAC's.
+* The flash then lags the MDAC by 65 ps at ss instead of 0.61 ns with 1 um.
+xmrp topp PH1E VCMI VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xmrn topn PH1E VCMI VSS sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 * TAP SWITCHES
 * Taps run from 0.33 to 0.77 V. At ss, 1.08 V, -40 C neither device alone passes that range,

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from threshold_search import DecisionError, decision, search, worst_error
+from threshold_search import DecisionError, cycle_decisions, decision, refine, search, worst_error
 
 IDEAL = np.array([-437.5, -312.5, -187.5, -62.5, 62.5, 187.5, 312.5, 437.5])
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "thresholds.py"
@@ -105,6 +105,56 @@ def test_output_levels():
 def test_bad_window_raises():
     with pytest.raises(ValueError):
         search(lambda inputs: inputs > 0, [1.0], [1.0], 10)
+
+
+# SHARED-INPUT PASS
+
+def test_refine_finds_shifts_of_both_signs():
+    found = np.array([62.5, -187.5])
+    truth = found + np.array([1.25, -2.75])
+    decide, calls = comparator(truth)
+    refined = refine(decide, found, 4.0, 4)
+    assert refined == pytest.approx(truth, abs=1e-9)
+    assert len(calls) == 4
+
+
+def test_refine_refuses_shift_beyond_window():
+    found = np.array([62.5, -187.5])
+    decide, _ = comparator(found + np.array([0.25, 6.0]))
+    with pytest.raises(DecisionError):
+        refine(decide, found, 4.0, 4)
+
+
+def record(levels, vdd=1.2):
+    """Three comparators over three 10 ns cycles; levels[j][c] is the output of j in cycle c."""
+    times = np.linspace(0, 30e-9, 301)
+    cycle = np.minimum((times // 10e-9).astype(int), 2)
+    return times, [np.array(row)[cycle] * vdd for row in levels]
+
+
+@pytest.mark.parametrize("levels, answer", [
+    ([[1, 0, 0], [0, 1, 0], [1, 1, 0]], [True, True, False]),
+    ([[0, 1, 1], [1, 0, 1], [0, 0, 1]], [False, False, True]),
+])
+def test_cycle_decisions_read_each_comparator_in_its_own_cycle(levels, answer):
+    times, outputs = record(levels)
+    found = cycle_decisions(times, outputs, [5e-9, 15e-9, 25e-9], 1.2)
+    assert found.tolist() == answer
+
+
+def test_cycle_decisions_refuse_garbled_records():
+    times, outputs = record([[0, 1, 1], [1, 0, 1], [1, 1, 0]])
+    with pytest.raises(DecisionError):
+        cycle_decisions(times, outputs, [15e-9, 25e-9, 35e-9], 1.2)
+    with pytest.raises(DecisionError):
+        cycle_decisions(times, outputs[:2], [15e-9, 25e-9, 28e-9], 1.2)
+    with pytest.raises(DecisionError):
+        cycle_decisions(times[::-1], outputs, [15e-9, 25e-9, 28e-9], 1.2)
+    with pytest.raises(DecisionError):
+        cycle_decisions(times, [outputs[0][:-1], *outputs[1:]], [15e-9, 25e-9, 28e-9], 1.2)
+    middle = [output * 0 + 0.6 for output in outputs]
+    with pytest.raises(DecisionError):
+        cycle_decisions(times, middle, [15e-9, 25e-9, 28e-9], 1.2)
 
 
 # FAILED SIMULATION
