@@ -5,6 +5,10 @@ class DecisionError(ValueError):
     pass
 
 
+class EdgeError(DecisionError):
+    pass
+
+
 def decision(level, vdd):
     """A comparator output as True (high) or False (low); a level between the rails is an error."""
     level = float(level)
@@ -74,12 +78,18 @@ def cycle_decisions(times, outputs, read_times, vdd):
     return np.array(answer)
 
 
-def refine(decide, found, window, steps):
+def refine(decide, found, window, steps, tries=1):
     """Thresholds searched again within found +- window.
 
-    A threshold that ends in an outer bin may lie outside the window, so it is
-    an error rather than a figure.
+    A threshold that ends in an outer bin may lie outside the window. The
+    search is then repeated with the window doubled and one step more, so the
+    bin stays the same, and after the last try it is an error rather than a figure.
     """
+    for _ in range(tries - 1):
+        try:
+            return refine(decide, found, window, steps)
+        except EdgeError:
+            window, steps = 2 * window, steps + 1
     found = np.array(found, dtype=float, ndmin=1)
     if window <= 0:
         raise ValueError("window must be positive")
@@ -87,5 +97,5 @@ def refine(decide, found, window, steps):
     margin = window - window / 2 ** steps
     outside = np.abs(refined - found) >= margin - 1e-9
     if np.any(outside):
-        raise DecisionError(f"thresholds {np.flatnonzero(outside).tolist()} reach the edge of the +-{window} mV window")
+        raise EdgeError(f"thresholds {np.flatnonzero(outside).tolist()} reach the edge of the +-{window} mV window")
     return refined

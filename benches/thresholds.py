@@ -23,6 +23,7 @@ SETTLE = 5e-9
 MAX_STEP = 1e-9
 SHARED_WINDOW_MV = 4.0
 SHARED_STEPS = 4
+SHARED_TRIES = 3
 SHARED_CYCLES = len(IDEAL_MV) + 1
 TICK = 50e-12
 TICK_SPAN = (-0.1e-9, 1.5e-9)
@@ -283,7 +284,7 @@ def main():
             session.command("destroy all")
             return answer
 
-        shared = refine(decide_shared, found, SHARED_WINDOW_MV, SHARED_STEPS)
+        shared = refine(decide_shared, found, SHARED_WINDOW_MV, SHARED_STEPS, SHARED_TRIES)
         _, worst, errors = worst_error(shared, IDEAL_MV)
     except (OSError, SimulationError, DecisionError) as error:
         print(f"thresholds: {error}", file=sys.stderr)

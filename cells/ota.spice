@@ -2,10 +2,11 @@
 
 * INPUT PAIR
 * n-wells tied to the tail, so the body effect does not eat the tail headroom at VCMI.
-* 0.2 um is the shortest length whose offset holds. The kit draws one length error per
-* device, not scaled by area, so at 0.15 um the offset doubles however wide the pair is.
-xm1 FA INP TAIL TAIL sg13_lv_pmos w=125u l=0.25u ng=10 ad=18.12p as=21.75p pd=128.6u ps=154.4u
-xm2 FB INN TAIL TAIL sg13_lv_pmos w=125u l=0.25u ng=10 ad=18.12p as=21.75p pd=128.6u ps=154.4u
+* The kit draws one length error per device, not scaled by area, and at ff fast it sets
+* most of the offset. At 0.25 um it is 0.8% of L (2.4 mV worst offset at 0.2 um), and
+* W/L stays at 500 so the current density is unchanged. 0.3 um costs too much crossover.
+xm1 FA INP TAIL TAIL sg13_lv_pmos w=125u l=0.25u ng=10 ad=18.13p as=21.75p pd=127.9u ps=153.5u
+xm2 FB INN TAIL TAIL sg13_lv_pmos w=125u l=0.25u ng=10 ad=18.13p as=21.75p pd=127.9u ps=153.5u
 
 * TAIL
 xmt TAIL BP VDD VDD sg13_lv_pmos w=336u l=0.5u ng=42 ad=48.72p as=51.04p pd=348.2u ps=364.8u ; 42 fingers of the BP reference, 920 uA fast

@@ -125,6 +125,22 @@ def test_refine_refuses_shift_beyond_window():
         refine(decide, found, 4.0, 4)
 
 
+def test_refine_widens_the_window_when_a_threshold_reaches_its_edge():
+    found = np.array([62.5, -187.5])
+    truth = found + np.array([0.25, -6.25])
+    decide, calls = comparator(truth)
+    refined = refine(decide, found, 4.0, 4, tries=3)
+    assert refined == pytest.approx(truth, abs=1e-9)
+    assert len(calls) == 4 + 5
+
+
+def test_refine_gives_up_after_its_last_try():
+    found = np.array([62.5])
+    decide, _ = comparator(found + 40.0)
+    with pytest.raises(DecisionError):
+        refine(decide, found, 4.0, 4, tries=3)
+
+
 def record(levels, vdd=1.2):
     """Three comparators over three 10 ns cycles; levels[j][c] is the output of j in cycle c."""
     times = np.linspace(0, 30e-9, 301)

@@ -31,7 +31,7 @@ Scratch runs of one sample at ff, fast range, with mismatch on one group of devi
 
 ## Result
 
-Signoff thresholds bench, five fixed-seed samples, worst error of the eight thresholds over each sample (run time of one sample in parentheses):
+Signoff thresholds bench, five fixed-seed samples, worst error of the eight thresholds over each sample (run time of one sample in parentheses). These figures come before the shared-input pass, the 6 um top-plate reset and the LATCH step control:
 
 | Corner | Fast range | Slow range |
 |---|---|---|
@@ -39,4 +39,12 @@ Signoff thresholds bench, five fixed-seed samples, worst error of the eight thre
 | ss | 3.25 to 6.75 mV over samples 1, 2, 4 and 5 (57 to 82 s). Sample 3 stopped with a time step too small | 3.25 to 7.25 mV (77 to 87 s) |
 | ff | 5.75 to 9.75 mV (68 to 80 s) | 6.25 to 9.25 mV (103 to 109 s) |
 
-Every measured value is within the 18 mV that the flash budget gives to static error. The stop at ss is described in the note on time-step failures near LATCH.
+The same bench after those changes (`signoff sim signoff/keivo.toml thresholds --corner tt,ss,ff --samples 5`, schematic), with the figure now taken from the shared-input pass. Every sample finished. The own-input figure is in parentheses:
+
+| Corner | Fast range | Slow range |
+|---|---|---|
+| tt | 3.0 to 8.0 mV (3.75 to 8.75 mV) | 2.5 to 6.5 mV (2.75 to 6.75 mV) |
+| ss | 3.0 to 7.0 mV (2.75 to 6.75 mV) | 3.5 to 8.0 mV (3.75 to 7.75 mV) |
+| ff | 6.0 to 8.5 mV (5.25 to 9.25 mV) | 6.5 to 9.0 mV (6.75 to 9.25 mV) |
+
+The worst is 9.0 mV at ff in the slow range, sample 3. Every value is within the 18 mV that the flash budget gives to static error. The shared input moves a threshold by up to 2.75 mV at ss in the fast range, 1.75 mV at ff fast and 1.25 mV at tt fast, and by at most 1.25 mV in the slow range (see the note on the thresholds testbench). The stop at ss is described in the note on time-step failures near LATCH.

@@ -1,6 +1,8 @@
 # Flash thresholds testbench
 
-The testbench places eight comparators, each with its own differential input, on one ladder, with the bias cell fed 10 uA into IREF. All eight thresholds are found together by bisection. Every step sets the eight inputs with alterparam, resets the circuit and runs two clock cycles, and the decision is read from OUT 5 ns after the second LATCH. Ten steps over a 512 mV window around each ideal threshold leave a 0.5 mV bin, and its middle is the measured threshold. One mismatch sample is kept for the whole search, because ngspice draws the same mismatch again after reset with the same seed.
+The testbench places eight comparators, each with its own differential input, on one ladder, with the bias cell fed 10 uA into IREF. All eight thresholds are found together by bisection. Every step sets the eight inputs with alterparam, resets the circuit and runs two clock cycles, and the decision is read from OUT 5 ns after the second LATCH. Ten steps over a 512 mV window around each ideal threshold leave a 0.5 mV bin, and its middle is the threshold with its own input. One mismatch sample is kept for the whole search, because ngspice draws the same mismatch again after reset with the same seed.
+
+With its own input at its own threshold, no comparator's bottom plates move when they leave the input for the taps in PH2, so the taps take almost no charge. In the stage all eight share one input, and at any input seven of them pull on their taps with bottom-plate steps of up to 437 mV a side. A second pass therefore searches every threshold again with one shared input. The own-input sources are opened (200 ohm to 1 Gohm) and every comparator is tied through 1 ohm to a single source of 25 ohm per side. Each transient runs nine cycles, the input stepping during PH2 to a new value each cycle, and comparator m is read in cycle m + 1 (cycle 0 repeats the first value). Four steps over the own-input threshold +-4 mV leave a 0.5 mV bin. A threshold that ends in an outer bin may lie outside the window, so the script stops there instead of printing a figure.
 
 The search runs in one ngspice process through its shared library. The script stops with a non-zero exit when ngspice prints an error, when a transient ends early, or when an output lies between 30% and 70% of the supply.
 
@@ -8,7 +10,8 @@ The search runs in one ngspice process through its shared library. The script st
 
 | Signal | Source |
 |---|---|
-| INP, INN | 0.55 V +- Vin/2, 200 ohm each |
+| INP, INN, search | 0.55 V +- Vin/2, 200 ohm each, one source per comparator |
+| INP, INN, shared-input pass | 0.55 V +- Vin/2, 25 ohm each, one source for all eight |
 | GATEP, GATEN | pulse 0 to vdd + 0.55 V with PH1, 100 ohm, standing in for the bootstrap |
 | PH1E, PH2, LATCH | pulses with 100 ps edges, 100 ohm |
 | REFP, REFN | 0.80 V and 0.30 V, 5 ohm, 50 pF |
@@ -21,13 +24,28 @@ The phases follow the stage timing of each range (PH1E falls 0.3 ns before PH1, 
 
 | Figure | Meaning |
 |---|---|
-| thresholds.error_mv | Worst absolute error of the eight thresholds against +-62.5, +-187.5, +-312.5 and +-437.5 mV |
-| thresholds.error_dN_mv | Signed error of threshold N (D0 is -437.5 mV) |
+| thresholds.error_mv | Worst absolute error of the eight thresholds with the shared input against +-62.5, +-187.5, +-312.5 and +-437.5 mV |
+| thresholds.error_own_mv | The same with each comparator on its own input |
+| thresholds.kick_mv | Largest shift of a threshold from its own input to the shared input |
+| thresholds.error_dN_mv | Signed error of threshold N with the shared input (D0 is -437.5 mV) |
 | thresholds.seconds | Wall time of the search |
 
 ## Accuracy and run time
 
 - The result depends on the maximum time step. At ff in the fast range without mismatch, a 1 ns step put all eight thresholds 1.25 to 2.25 mV away from zero, while 0.25 ns, 0.1 ns and 20 ps steps, and reltol 1e-4 at 1 ns, all gave errors within 1.25 mV of the ideal values and of each other. The bench keeps 1 ns for run time (61 s against 100 s at 0.25 ns for this case), so its figures carry about 2 mV of numerical uncertainty at ff in addition to the 0.25 mV of the final bin.
-- Every SR latch is started with q low by a nodeset. From a plain operating point they sit at their metastable point and resolve during the first cycle, and two runs stopped there with a time step too small (see the note on time-step failures near LATCH).
-- A run takes about 60 s in the fast range and 100 s in the slow range at tt with two runs sharing the machine.
+- Every SR latch starts with q low from an initial condition. From a plain operating point, and also with a nodeset, they sit at their metastable point and resolve during the first cycle, and runs stopped there with a time step too small (see the note on time-step failures near LATCH).
+- A PWL source into 1 kohm puts a breakpoint every 50 ps from 0.1 ns before to 1.5 ns after each LATCH edge, so that no time step spans the regeneration of the latches.
+- A run takes 210 to 260 s in the fast range and 260 to 350 s in the slow range with three runs and other work sharing the machine (signoff run of all 30 samples after the shared-input pass was added). The shared-input pass costs 36 clock cycles against the 20 of the search, about three times the run time before it. None of the 30 runs, 420 transients in all, stopped.
+
+## Shared-input effect
+
+The shift of each threshold from its own input to the shared input, worst over the eight thresholds, in the signoff run above:
+
+| Corner | Fast range | Slow range |
+|---|---|---|
+| tt | 0.75 to 1.25 mV | 0.25 to 0.75 mV |
+| ss | 2.25 to 2.75 mV | 0.25 to 0.75 mV |
+| ff | 1.25 to 1.75 mV | 0.75 to 1.25 mV |
+
+The shift is largest at ss in the fast range. The slow range, which leaves 12 ns from PH2 to LATCH against 3 ns, shows smaller shifts at every corner. A shift can move a threshold toward or away from its ideal value, so the worst error with the shared input is sometimes lower than with its own input.
 - The ngspice shared library does not read the start-up file named by SPICE_USERINIT_DIR, so the script runs that file's lines itself (the OSDI models among them) before it loads the deck.

@@ -52,10 +52,10 @@ The pair keeps ten fingers and its W/L of 500, so its current density, gm/I and 
 | Bench | Command | Figure |
 |---|---|---|
 | otacm, 5 samples | `signoff sim signoff/keivo.toml otacm --corner tt,ss,ff --samples 5` | ota_offset -1.26 to 1.79 mV (worst at ff fast, sample 4); 1.29 mV tt fast, 0.76 mV ss fast, 1.15 mV ff slow at most |
-| loop | `signoff sim signoff/keivo.toml loop --corner tt,ss,ff` | ota_phase_margin 70.8 to 82.6 deg, cm_phase_margin 108.5 to 113.5 deg, crossover 60.3 to 64.9 MHz fast |
+| loop | `signoff sim signoff/keivo.toml loop --corner tt,ss,ff` | ota_phase_margin 70.8 to 82.6 deg, cm_phase_margin 108.5 to 113.5 deg, crossover 60.3 to 62.8 MHz fast |
 | noise | `signoff sim signoff/keivo.toml noise --corner tt,ss,ff` | input_noise 158.7 to 178.1 uV, 178.1 uV at ff fast (175.1 uV before), Cp 389 to 394 fF fast |
 
-All three rows are met on the schematic at tt, ss and ff in both ranges, and ota_stage2_current stays within 0.40 to 0.54. The price is noise margin. At ff fast the estimate is 1.9 uV under the 180 uV limit, against 4.9 uV before, because the larger gate adds to Cp.
+The figures are from the final netlist, rerun after the pair's junction perimeters were corrected to its 12.5 um fingers (ota_offset and the noise estimates did not move, the phase margin at tt by less than 0.5 deg). All three rows are met on the schematic at tt, ss and ff in both ranges, and ota_stage2_current stays within 0.40 to 0.54. The price is noise margin. At ff fast the estimate is 1.9 uV under the 180 uV limit, against 4.9 uV before, because the larger gate adds to Cp.
 
 The row holds on its five fixed seeds, but the sigma at ff fast is still 0.97 mV, so about one part in twenty-five would exceed 2 mV there. Closing that with margin needs the pair's length error to fall further, and each step in length or width costs Cp, which the noise estimate at ff cannot spare.
 
