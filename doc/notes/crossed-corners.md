@@ -1,0 +1,45 @@
+# Crossed corners
+
+The signoff corners tie process, supply, temperature and the passives together (ss with 1.08 V, -40 C and wcs resistors and capacitors, ff with 1.32 V, 105 C and bcs). Three crossings of them are run once, outside CI, from their own configuration (signoff/crossed/keivo-crossed.toml, run by `make crossed`), which repeats the limits of the rows concerned on the nominal sample:
+
+| Crossing | Process | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| a, ff_lowvdd_hot | ff | 1.08 V | 105 C | bcs |
+| b, ss_lowvdd_cold_bcs | ss | 1.08 V | -40 C | bcs |
+| c, ff_highvdd_hot_wcs | ff | 1.32 V | 105 C | wcs |
+
+The noise row is defined at 105 C, so at crossing b the noise bench runs at 105 C with ss devices, 1.08 V and bcs passives, and not at -40 C. The thresholds bench runs without mismatch here, so its figure is the systematic error alone, with the shared-input pass.
+
+## Results
+
+Schematic, nominal sample, `make crossed JOBS=3` (that is `signoff sim signoff/crossed/keivo-crossed.toml thresholds loop noise otacm --out build/crossed -j 3`). The thresholds run of crossing c in the fast range stopped there because threshold 6 moved by more than the 4 mV window of the shared-input pass. The bench now widens that window, and the figure in the table is from `signoff sim signoff/crossed/keivo-crossed.toml thresholds --corner ff_highvdd_hot_wcs --at fast_range=1`.
+
+| Crossing | Bench | Figure | Fast range | Slow range | Limit | Met |
+|---|---|---|---|---|---|---|
+| a | thresholds | error_mv (shift from the shared input) | 2.0 mV (0.75) | 1.0 mV (0.25) | 25 mV at most | yes |
+| a | loop | pm_deg | 72.4 deg | 69.4 deg | 55 deg at least | yes |
+| a | loop | cm_pm_deg | 112.8 deg | 112.5 deg | 45 deg at least | yes |
+| a | noise | input_uv at 105 C | 177.4 uV | 176.2 uV | 180 uV at most | yes |
+| a | otacm | stage2_ratio | 0.420 | 0.488 | 0.3 to 0.7 | yes |
+| a | otacm | offset_mv | 0.00 mV | 0.00 mV | +-2 mV | yes |
+| b | thresholds | error_mv (shift from the shared input) | 5.0 mV (0.75) | 2.5 mV (0.75) | 25 mV at most | yes |
+| b | loop | pm_deg | 77.7 deg | 69.3 deg | 55 deg at least | yes |
+| b | loop | cm_pm_deg | 107.5 deg | 108.4 deg | 45 deg at least | yes |
+| b | noise | input_uv at 105 C | 178.1 uV | 177.2 uV | 180 uV at most | yes |
+| b | otacm | stage2_ratio | 0.459 | 0.448 | 0.3 to 0.7 | yes |
+| b | otacm | offset_mv | 0.00 mV | 0.00 mV | +-2 mV | yes |
+| c | thresholds | error_mv (shift from the shared input) | 2.5 mV (3.75) | 2.0 mV (0.75) | 25 mV at most | yes |
+| c | loop | pm_deg | 78.7 deg | 73.1 deg | 55 deg at least | yes |
+| c | loop | cm_pm_deg | 114.1 deg | 113.0 deg | 45 deg at least | yes |
+| c | noise | input_uv at 105 C | 159.5 uV | 157.9 uV | 180 uV at most | yes |
+| c | otacm | stage2_ratio | 0.447 | 0.513 | 0.3 to 0.7 | yes |
+| c | otacm | offset_mv | 0.00 mV | 0.00 mV | +-2 mV | yes |
+
+The offset of the nominal sample is the systematic one and is below 1e-8 mV everywhere. Every row is met at every crossing.
+
+## Observations
+
+- The shared input moved threshold 6 by 3.75 mV at crossing c in the fast range, the largest shift seen anywhere, against 1.75 mV at most at the ff signoff corner. Crossing c keeps the ff devices and 1.32 V but puts the ladder and the preamp loads at their wcs resistance. A mismatch run at this crossing was not made.
+- Noise is closest to its limit at the bcs capacitors: 178.1 uV at crossing b and 177.4 uV at crossing a in the fast range, against 178.1 uV at the ff signoff corner. The sampled kT/C terms follow the capacitor corner and not the process.
+- The loop crossover falls to 51.7 MHz at crossing c in the fast range (60.3 MHz at ff), with the compensation capacitor at wcs, and the phase margin rises with it.
+- The thresholds runs took 223 to 342 s each.
