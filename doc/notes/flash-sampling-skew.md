@@ -13,8 +13,9 @@ We measured the skew in a scratch deck of the whole stage cell (phase generator,
 | ss, fast | 1 um | 238 ps | -367 to -379 ps | 0.61 ns | 17.5 mV |
 | ss, fast | 3.3 um | 244 ps | 93 to 95 ps | 0.150 ns | 4.3 mV |
 | ss, fast | 6 um | 244 ps | 178 to 180 ps | 0.065 ns | 1.9 mV |
+| tt, fast | 6 um | 181 ps | 149 to 151 ps | 0.031 ns | 0.9 mV |
 
-PH1E falls 0.50 ns after the CLK edge. The range over the eight comparators is a few picoseconds, since they share one PH1E and one boosted gate. Schematic, ss corner at 1.08 V and -40 C, fast range, nominal models, trap with reltol 5e-4 and KLU, 50 ps maximum step.
+PH1E falls 0.50 ns after the CLK edge at ss and 0.37 ns after it at tt. The range over the eight comparators is a few picoseconds, since they share one PH1E and one boosted gate. Schematic, fast range, nominal models (ss at 1.08 V and -40 C with wcs passives, tt at 1.2 V and 27 C), trap with reltol 5e-4 and KLU, 50 ps maximum step.
 
 The lag at 1 um is larger than the 0.46 ns of the review's estimate. It costs 17.5 mV against the 5 mV budget.
 
@@ -26,4 +27,4 @@ At 6 um the attenuation to the preamp gates falls by about 1% (top-plate gain 0.
 
 ## Open
 
-The skew was measured at ss in the fast range only, where the switches are slowest. The stage benches cover the other corners through their SNDR rows.
+The skew was measured at ss and tt in the fast range only. ff and the slow range, whose sampling edges are the same, were not run, and the stage benches cover them through their SNDR rows.
