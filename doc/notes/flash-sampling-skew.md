@@ -17,7 +17,7 @@ We measured the skew in a scratch deck of the whole stage cell (phase generator,
 
 PH1E falls 0.50 ns after the CLK edge at ss and 0.37 ns after it at tt. The range over the eight comparators is a few picoseconds, since they share one PH1E and one boosted gate. Schematic, fast range, nominal models (ss at 1.08 V and -40 C with wcs passives, tt at 1.2 V and 27 C), trap with reltol 5e-4 and KLU, 50 ps maximum step.
 
-The lag at 1 um is larger than the 0.46 ns of the review's estimate. It costs 17.5 mV against the 5 mV budget.
+The lag at 1 um is larger than the 0.46 ns estimated for ss in the design review of the first cut. It costs 17.5 mV against the 5 mV budget.
 
 ## Fix
 
