@@ -15,7 +15,7 @@ We measured the skew in a scratch deck of the whole stage cell (phase generator,
 | ss, fast | 6 um | 244 ps | 178 to 180 ps | 0.065 ns | 1.9 mV |
 | tt, fast | 6 um | 181 ps | 149 to 151 ps | 0.031 ns | 0.9 mV |
 
-PH1E falls 0.50 ns after the CLK edge at ss and 0.37 ns after it at tt. The range over the eight comparators is a few picoseconds, since they share one PH1E and one boosted gate. Schematic, fast range, nominal models (ss at 1.08 V and -40 C with wcs passives, tt at 1.2 V and 27 C), trap with reltol 5e-4 and KLU, 50 ps maximum step.
+PH1E falls 0.50 ns after the CLK edge at ss with the 1 um reset, 0.53 ns with the 6 um reset, and 0.37 ns at tt with the 6 um reset. The range over the eight comparators is a few picoseconds, since they share one PH1E and one boosted gate. Schematic, fast range, nominal models (ss at 1.08 V and -40 C with wcs passives, tt at 1.2 V and 27 C), trap with reltol 5e-4 and KLU, 50 ps maximum step.
 
 The lag at 1 um is larger than the 0.46 ns estimated for ss in the design review of the first cut. It costs 17.5 mV against the 5 mV budget.
 
