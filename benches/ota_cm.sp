@@ -14,7 +14,7 @@ vfast FAST 0 {fast_range*vdd}
 
 * BIAS AND OTA
 xbias IREF FAST BP BPC BNC BN BCM BIASP VDD 0 bias
-xota SP SN OUTP OUTN CMI BP BPC BNC BN VDD 0 ota
+xota SP SN OUTP OUTN CMI BP BPC BNC BN 0 VDD 0 ota
 
 * FEEDBACK AT DC
 * Resistors in the ratio of Cf to Cs + Cd + Cp give the PH2 feedback factor of 0.17,

@@ -7,7 +7,7 @@
 * AMPLIFIER AND COMMON-MODE LOOP
 * The array inverts, so each summing node drives the opposite OTA input and its
 * feedback capacitor returns from the output of its own side.
-xota sum_n sum_p OUTP OUTN CMI BP BPC BNC BN VDD VSS ota
+xota sum_n sum_p OUTP OUTN CMI BP BPC BNC BN PH1 VDD VSS ota
 xcmfb OUTP OUTN CMO VCM PH1 PH1B PH2 PH2B BCM VDD VSS cmfb
 
 * SAMPLING CAPACITORS

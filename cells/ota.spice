@@ -1,4 +1,4 @@
-.subckt ota INP INN OUTP OUTN CMI BP BPC BNC BN VDD VSS
+.subckt ota INP INN OUTP OUTN CMI BP BPC BNC BN PH1 VDD VSS
 
 * INPUT PAIR
 * n-wells tied to the tail, so the body effect does not eat the tail headroom at VCMI.
@@ -67,5 +67,12 @@ xrz1 O1A ZA VSS rppd w=1u l=1.5u b=0
 xrz2 O1B ZB VSS rppd w=1u l=1.5u b=0
 xcc1 ZA OUTP cap_cmim w=33u l=33u
 xcc2 ZB OUTN cap_cmim w=33u l=33u
+
+* FIRST-STAGE RESET
+* The output short alone leaves the previous residue on the Miller capacitors, because
+* O1 has no low-impedance path in PH1, and PH2 then settles from a start that depends
+* on it (0.2% of the previous residue at the read-out). Shorting O1A to O1B in PH1
+* clears that charge. O1 sits near 0.45 V, so one NMOS is enough.
+xeq O1A PH1 O1B VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 .ends ota

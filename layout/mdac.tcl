@@ -61,7 +61,7 @@ set draw::least_tracks 0
 # Fingers keep the schematic's width per finger: the model's narrow-width terms set the
 # ratio of the sinks gated by O1A and O1B to the second stage, and with other fingers the
 # output common mode moved by 83 mV and the loop gain fell by 16 dB.
-set ota(pair)     {100 0.2 5 2}      ;# m1, m2
+set ota(pair)     {125 0.25 5 2}     ;# m1, m2
 set ota(tail)     {336 0.5 3 14}     ;# mt
 set ota(source)   {104 0.5 13 1}     ;# ms1, ms2
 set ota(pcascode) {78 0.3 13 1}      ;# mc1, mc2
@@ -111,6 +111,7 @@ foreach {name drain gate} {1 xota_fa O1A  2 xota_fa O1B  3 xota_fb O1A  4 xota_f
 }
 lappend stack [list res rz1 {*}$ota(zero) xota_o1a xota_za VSS]
 lappend stack [list res rz2 {*}$ota(zero) xota_o1b xota_zb VSS]
+lappend stack [list nmos eq 8 0.13 1 xota_o1a PH1 xota_o1b VSS]
 set y [row $y 0.6 $stack]
 
 set cascodes [interleave nmos ncascode mnc {{xota_o1a BNC xota_fa VSS} {xota_o1b BNC xota_fb VSS}}]
