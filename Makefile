@@ -17,11 +17,23 @@ SIM_AT := --at fast_range=$(FAST_RANGE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP
 
 all: build
 
-build: build/rtl/dither_lfsr.vvp
+build: build/dither/dither.spice
 
-build/rtl/dither_lfsr.vvp: rtl/dither_lfsr.sv
+# DITHER SEQUENCE
+# The benches take the LFSR's bits from an Icarus run made beforehand, so that no
+# rejected time step of ngspice can clock the LFSR twice.
+DITHER_CLOCKS := 100
+
+build/rtl/dither_bits.vvp: rtl/dither_lfsr.sv benches/dither_bits.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -o $@ $^
+
+build/dither/bits.txt: build/rtl/dither_bits.vvp
+	mkdir -p $(@D)
+	vvp -n $< +count=$(DITHER_CLOCKS) +out=$@ > /dev/null
+
+build/dither/dither.spice: build/dither/bits.txt benches/dither_pwl.py
+	$(PYTHON) benches/dither_pwl.py $< > $@
 
 # Whole stage in ngspice: full-scale sine in, code, dither and residue out.
 sim: build

@@ -71,3 +71,71 @@ def average_power(data, start, end, supplies, currents=()):
     for name, amps in currents:
         total += abs(amps * np.trapezoid(data[name][inside], span) / (span[-1] - span[0]))
     return total
+
+
+# The backend digitizes the residue over +-0.5 V and clips beyond it.
+BACKEND_RANGE = 0.5
+
+
+def backend(residue):
+    """The residue as the backend sees it, clipped to its range, and the peak before clipping."""
+    residue = np.asarray(residue, dtype=float)
+    if residue.size == 0 or not np.all(np.isfinite(residue)):
+        raise RecordError("residue: empty or not finite")
+    return np.clip(residue, -BACKEND_RANGE, BACKEND_RANGE), float(np.max(np.abs(residue)))
+
+
+def code_margin(time, codes, dacen, ph2, vdd, band=0.1):
+    """Smallest time from the last code edge to DACEN over the conversions, and how many had a code edge.
+
+    A conversion runs from the rising to the falling edge of PH2; the first is
+    the bench's power-up and is left out. Its code edge ends when the last D
+    leaves the band from band*vdd to (1 - band)*vdd, and DACEN's edge is its
+    rising vdd/2 crossing. A code that is still moving at DACEN gives a
+    negative margin. Conversions in which no D moved have no edge.
+    """
+    rises = crossings(time, ph2, vdd / 2, falling=False)
+    falls = crossings(time, ph2, vdd / 2)
+    enables = crossings(time, dacen, vdd / 2, falling=False)
+    low, high = band * vdd, (1 - band) * vdd
+    margins = []
+    for start in rises[1:]:
+        later = falls[falls > start]
+        if not later.size:
+            break
+        end = later[0]
+        enable = enables[(enables > start) & (enables < end)]
+        if enable.size != 1:
+            raise RecordError(f"{enable.size} DACEN edges in the conversion from {start:.4g} s")
+        inside = np.flatnonzero((time >= start) & (time <= end))
+        settled = None
+        for wave in codes:
+            part = wave[inside]
+            moving = np.flatnonzero((part > low) & (part < high))
+            if not moving.size:
+                continue
+            last = inside[moving[-1]]
+            if last + 1 >= time.size:
+                raise RecordError("a code is still moving at the end of the record")
+            level = high if wave[last + 1] >= high else low
+            share = (level - wave[last]) / (wave[last + 1] - wave[last])
+            edge = time[last] + share * (time[last + 1] - time[last])
+            settled = edge if settled is None else max(settled, edge)
+        if settled is not None:
+            margins.append(enable[0] - settled)
+    if not margins:
+        raise RecordError("no code edge in any conversion")
+    return min(margins), len(margins)
+
+
+def check_dither(recorded, expected):
+    """Fail unless the dither bits of the conversions equal the LFSR's, one for one."""
+    recorded = np.asarray(recorded, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if recorded.size == 0 or recorded.shape != expected.shape:
+        raise RecordError(f"{recorded.size} recorded dither bits against {expected.size} expected")
+    if not np.all(np.isin(recorded, (-1, 1))):
+        raise RecordError("recorded dither bits other than -1 and 1: the dither was off or garbled")
+    wrong = np.flatnonzero(recorded != expected)
+    if wrong.size:
+        raise RecordError(f"{wrong.size} dither bits differ from the LFSR, the first at conversion {wrong[0]}")

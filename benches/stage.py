@@ -1,10 +1,11 @@
-"""Figures of the stage bench: SNDR with the fitted gain, power, device stress and DAC gating."""
+"""Figures of the stage bench: SNDR with the fitted gain, peak residue, power, device stress and code margin."""
 
 import os
 from pathlib import Path
 
 import numpy as np
 
+import lfsr
 import record
 import sndr
 import stress
@@ -59,7 +60,10 @@ def main():
     # CONVERSIONS
     data = wrdata.read(folder / "stage.dat")
     conversion = record.conversions(data, vdd, SAMPLES, CODES, ("v(lp)", "v(ln)"), "v(dither)", "v(dither_en)", record.LEAD)
-    sndr_db, gain = sndr.rebuild_fit(conversion["code"], conversion["dither"], conversion["residue"], BIN)
+    tclk = 50e-9 if float(os.environ["SIGNOFF_FAST_RANGE"]) > 0.5 else 200e-9
+    record.check_dither(conversion["dither"], lfsr.conversion_bits(conversion["taken"], tclk))
+    clipped, peak = record.backend(conversion["residue"])
+    sndr_db, gain = sndr.rebuild_fit(conversion["code"], conversion["dither"], clipped, BIN)
     table = np.column_stack([conversion["code"], conversion["dither"], conversion["residue"]])
     np.savetxt(folder / "conversions.csv", table, delimiter=",", header="code,dither,residue_v", comments="", fmt=["%d", "%d", "%.7e"])
 
@@ -73,24 +77,17 @@ def main():
     devices, waves = boosted_waves((folder / "cells.spice").read_text(), boost, vdd)
     worst, device, pair = stress.worst_voltage(devices, {name: wave[later] for name, wave in waves.items()})
 
-    # DAC SWITCHES BEFORE DACEN
-    gates = wrdata.read(folder / "dac.dat")
-    time = gates["time"]
-    closes = record.crossings(time, gates["v(xdut.dacen)"], vdd / 2, falling=False)
-    rises = record.crossings(time, gates["v(xdut.ph2)"], vdd / 2, falling=False)
-    opens = np.array([rises[rises < close][-1] for close in closes if np.any(rises < close)])
-    closes = closes[-len(opens):] if len(opens) else closes
-    early = stress.driven_early(time, opens, closes,
-                                [wave for name, wave in gates.items() if "refn_gate" in name],
-                                [wave for name, wave in gates.items() if "refp_gate" in name], vdd)
+    # CODE EDGES BEFORE DACEN
+    margin, edges = record.code_margin(data["time"], [data[name] for name in CODES], data["v(xdut.dacen)"], data["v(xdut.ph2)"], vdd)
 
     wrdata.figure("sndr_db", sndr_db)
     wrdata.figure("gain_fit", gain)
+    wrdata.figure("peak_residue_mv", peak * 1e3)
     wrdata.figure("power_mw", power * 1e3)
     wrdata.figure("stress_v", worst)
     print(f"stress_device: {device} {pair}")
-    wrdata.figure("dac_early", early)
-    wrdata.figure("dac_windows", len(opens))
+    wrdata.figure("code_margin_ns", margin * 1e9)
+    wrdata.figure("code_edges", edges)
 
 
 if __name__ == "__main__":

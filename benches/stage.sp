@@ -3,6 +3,8 @@ keivo stage: -1 dBFS coherent sine, code, dither and residue
 .include ../cells/flash.spice
 .include ../cells/stage.spice
 .include drivers.spice
+.include latch_breakpoints.spice
+.include ../build/dither/dither.spice
 
 * CONDITIONS
 .param fast_range=1
@@ -43,8 +45,7 @@ vclk CLKS 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
 rclk CLKS CLK 50
 vfast FASTS 0 {fast_range*vdd}
 rfast FASTS FAST 1k
-vrst RSTS 0 pwl(0 0 {tclk} 0 {tclk+0.1n} {vdd})
-xpn CLKS RSTS DITHER VDRV 0 pn_driver
+xpn DITHER_BITS DITHER VDRV 0 bench_buffer
 vden DENS 0 {vdd}
 rden DENS DITHER_EN 1k
 
@@ -59,20 +60,19 @@ rln OUTN LN 100
 xcln LN 0 cap_cmim w=16.28u l=16.28u
 
 * The clocked stage has no meaningful DC point, so it starts cold and settles in the warm-up cycles.
-* XSPICE would cut trtol to 1 for the PN driver and triple the run; its edges need no such care.
-.option xtrtol=7
+* KLU is set here, not for the whole project, because it breaks .noise.
+.option method=trap reltol=5e-4 klu
 .tran {tclk/200} {tstop} 0 {tclk/50} uic
 .save v(lp) v(ln) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(dither) v(dither_en) v(xdut.ph1e) v(xdut.ph2) v(xdut.dacen) i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vvcmi) v(iref)
 .save v(inp) v(inn) v(xdut.gatep) v(xdut.gaten) v(xdut.ph1) v(xdut.xbootp.bottom) v(xdut.xbootp.discharge) v(xdut.xbootp.gate_low) v(xdut.xbootp.isolate_gate) v(xdut.xbootp.ph1_b) v(xdut.xbootp.top) v(xdut.xbootn.bottom) v(xdut.xbootn.discharge) v(xdut.xbootn.gate_low) v(xdut.xbootn.isolate_gate) v(xdut.xbootn.ph1_b) v(xdut.xbootn.top) v(xdut.xmdac.plate_p0) v(xdut.xmdac.plate_p7) v(xdut.xmdac.plate_n0) v(xdut.xmdac.plate_n7)
-.save v(xdut.refp_gate_p0) v(xdut.refn_gate_p0) v(xdut.refp_gate_p1) v(xdut.refn_gate_p1) v(xdut.refp_gate_p2) v(xdut.refn_gate_p2) v(xdut.refp_gate_p3) v(xdut.refn_gate_p3) v(xdut.refp_gate_p4) v(xdut.refn_gate_p4) v(xdut.refp_gate_p5) v(xdut.refn_gate_p5) v(xdut.refp_gate_p6) v(xdut.refn_gate_p6) v(xdut.refp_gate_p7) v(xdut.refn_gate_p7) v(xdut.refp_gate_n0) v(xdut.refn_gate_n0) v(xdut.refp_gate_n1) v(xdut.refn_gate_n1) v(xdut.refp_gate_n2) v(xdut.refn_gate_n2) v(xdut.refp_gate_n3) v(xdut.refn_gate_n3) v(xdut.refp_gate_n4) v(xdut.refn_gate_n4) v(xdut.refp_gate_n5) v(xdut.refn_gate_n5) v(xdut.refp_gate_n6) v(xdut.refn_gate_n6) v(xdut.refp_gate_n7) v(xdut.refn_gate_n7)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+option
 wrdata stage.dat v(lp) v(ln) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(dither) v(dither_en) v(xdut.ph1e) v(xdut.ph2) v(xdut.dacen) i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vvcmi) v(iref)
 wrdata boost.dat v(inp) v(inn) v(xdut.gatep) v(xdut.gaten) v(xdut.ph1) v(xdut.xbootp.bottom) v(xdut.xbootp.discharge) v(xdut.xbootp.gate_low) v(xdut.xbootp.isolate_gate) v(xdut.xbootp.ph1_b) v(xdut.xbootp.top) v(xdut.xbootn.bottom) v(xdut.xbootn.discharge) v(xdut.xbootn.gate_low) v(xdut.xbootn.isolate_gate) v(xdut.xbootn.ph1_b) v(xdut.xbootn.top) v(xdut.xmdac.plate_p0) v(xdut.xmdac.plate_p7) v(xdut.xmdac.plate_n0) v(xdut.xmdac.plate_n7)
-wrdata dac.dat v(xdut.ph2) v(xdut.dacen) v(xdut.refp_gate_p0) v(xdut.refn_gate_p0) v(xdut.refp_gate_p1) v(xdut.refn_gate_p1) v(xdut.refp_gate_p2) v(xdut.refn_gate_p2) v(xdut.refp_gate_p3) v(xdut.refn_gate_p3) v(xdut.refp_gate_p4) v(xdut.refn_gate_p4) v(xdut.refp_gate_p5) v(xdut.refn_gate_p5) v(xdut.refp_gate_p6) v(xdut.refn_gate_p6) v(xdut.refp_gate_p7) v(xdut.refn_gate_p7) v(xdut.refp_gate_n0) v(xdut.refn_gate_n0) v(xdut.refp_gate_n1) v(xdut.refn_gate_n1) v(xdut.refp_gate_n2) v(xdut.refn_gate_n2) v(xdut.refp_gate_n3) v(xdut.refn_gate_n3) v(xdut.refp_gate_n4) v(xdut.refn_gate_n4) v(xdut.refp_gate_n5) v(xdut.refn_gate_n5) v(xdut.refp_gate_n6) v(xdut.refn_gate_n6) v(xdut.refp_gate_n7) v(xdut.refn_gate_n7)
 .endc
 
 .end

@@ -87,3 +87,81 @@ def test_lead_reads_before_the_edge():
     early = record.conversions(data, VDD, 5, names, ("v(lp)", "v(ln)"), lead=2e-9)
     assert early["residue"] == pytest.approx(0.02 * np.arange(1, 6), abs=1e-9)
     assert np.all(late["residue"] > 0.3)
+
+
+# BACKEND RANGE
+def test_backend_clips_and_gives_the_peak():
+    clipped, peak = record.backend([0.1, -0.62, 0.5, 0.3])
+    assert list(clipped) == pytest.approx([0.1, -0.5, 0.5, 0.3])
+    assert peak == pytest.approx(0.62)
+
+
+@pytest.mark.parametrize("residue", [[], [0.1, np.nan], [np.inf]])
+def test_backend_garbled_residue_fails(residue):
+    with pytest.raises(RecordError):
+        record.backend(residue)
+
+
+# CODE MARGIN
+def coded(edges, period=50e-9, step=10e-12, dacen_at=6e-9):
+    """PH2 from 0.5 to 0.98 of each period, DACEN rising dacen_at after PH2, and D edges.
+
+    edges maps a period to (code index, start of a 200 ps edge after PH2, rising).
+    """
+    count = 5
+    time = np.arange(0, count * period, step)
+    phase = time % period
+    data = {"time": time,
+            "v(ph2)": np.where((phase > 0.5 * period) & (phase < 0.98 * period), VDD, 0.0),
+            "v(dacen)": np.where((phase > 0.5 * period + dacen_at) & (phase < 0.98 * period), VDD, 0.0)}
+    codes = [np.zeros_like(time) for _ in range(8)]
+    for cycle, (index, start, rising) in edges.items():
+        begin = cycle * period + 0.5 * period + start
+        ramp = np.clip((time - begin) / 200e-12, 0, 1)
+        level = codes[index][np.searchsorted(time, begin) - 1] / VDD
+        codes[index] = np.where(time < begin, codes[index], VDD * (ramp if rising else level * (1 - ramp)))
+    return data, codes
+
+
+def test_code_margin_known_answer():
+    data, codes = coded({1: (2, 4e-9, True), 2: (5, 3e-9, True)})
+    margin, edges = record.code_margin(data["time"], codes, data["v(dacen)"], data["v(ph2)"], VDD)
+    # the edge leaves the 10-90% band 180 ps after it starts
+    assert margin == pytest.approx(6e-9 - 4.18e-9, abs=1e-11)
+    assert edges == 2
+
+
+@pytest.mark.parametrize("first, second", [(4.5e-9, 3e-9), (3e-9, 4.5e-9)])
+def test_code_margin_latest_edge_either_order(first, second):
+    data, codes = coded({1: (0, first, True), 3: (7, second, True)})
+    margin, _ = record.code_margin(data["time"], codes, data["v(dacen)"], data["v(ph2)"], VDD)
+    assert margin == pytest.approx(6e-9 - max(first, second) - 0.18e-9, abs=1e-11)
+
+
+def test_code_margin_falling_edge_and_late_code():
+    data, codes = coded({1: (4, 2e-9, True), 2: (4, 6.5e-9, False)})
+    margin, _ = record.code_margin(data["time"], codes, data["v(dacen)"], data["v(ph2)"], VDD)
+    assert margin == pytest.approx(6e-9 - 6.68e-9, abs=1e-11)
+
+
+def test_code_margin_without_edges_fails():
+    data, codes = coded({})
+    with pytest.raises(RecordError):
+        record.code_margin(data["time"], codes, data["v(dacen)"], data["v(ph2)"], VDD)
+
+
+def test_code_margin_without_dacen_fails():
+    data, codes = coded({1: (2, 4e-9, True)})
+    with pytest.raises(RecordError):
+        record.code_margin(data["time"], codes, np.zeros_like(data["time"]), data["v(ph2)"], VDD)
+
+
+# DITHER SEQUENCE
+def test_dither_equal_passes():
+    record.check_dither([1, -1, -1, 1], [1, -1, -1, 1])
+
+
+@pytest.mark.parametrize("recorded", [[1, -1, 1, 1], [1, -1, -1], [], [1, 0, -1, 1], [1, -1, -1, 1, 1]])
+def test_dither_wrong_short_or_garbled_fails(recorded):
+    with pytest.raises(RecordError):
+        record.check_dither(recorded, [1, -1, -1, 1])
