@@ -1,4 +1,4 @@
-"""Figures of the ramp bench: interstage gain and the straight-line error of each flash segment."""
+"""Figures of the core ramp bench: interstage gain, straight-line error of each flash segment, peak residue."""
 
 import os
 from pathlib import Path
@@ -15,12 +15,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     count = 128 if float(os.environ["SIGNOFF_FAST_RANGE"]) > 0.5 else 64
     data = wrdata.read(folder / "ramp.dat")
-    conversion = record.conversions(data, vdd, count, CODES, ("v(lp)", "v(ln)"), lead=record.LEAD)
+    conversion = record.conversions(data, vdd, count, CODES, ("v(lp)", "v(ln)"), lead=record.LEAD, phases=("v(ph1e)", "v(ph2)"))
     vin = record.at(data["time"], data["v(inps)"] - data["v(inns)"], conversion["taken"])
-    gain, error, worst = linefit.ramp_fit(vin, conversion["code"], conversion["residue"])
+    clipped, peak = record.backend(conversion["residue"])
+    gain, error, worst = linefit.ramp_fit(vin, conversion["code"], clipped)
     wrdata.figure("gain", gain)
     wrdata.figure("line_error_mv", error * 1e3)
     wrdata.figure("worst_code", worst)
+    wrdata.figure("peak_residue_mv", peak * 1e3)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,8 @@ def at(time, wave, moments):
     return np.interp(moments, time, wave)
 
 
-def conversions(data, vdd, count, code_names, residue_pair, dither=None, enable=None, lead=0.0):
+def conversions(data, vdd, count, code_names, residue_pair, dither=None, enable=None, lead=0.0,
+                phases=("v(xdut.ph1e)", "v(xdut.ph2)")):
     """The last `count` conversions: code k, dither bit r and residue.
 
     A conversion ends at the falling edge of PH2. The next stage samples the
@@ -29,8 +30,9 @@ def conversions(data, vdd, count, code_names, residue_pair, dither=None, enable=
     falling edge of PH1E in the same cycle.
     """
     time = data["time"]
-    ends = crossings(time, data["v(xdut.ph2)"], vdd / 2)
-    samples = crossings(time, data["v(xdut.ph1e)"], vdd / 2)
+    early, second = phases
+    ends = crossings(time, data[second], vdd / 2)
+    samples = crossings(time, data[early], vdd / 2)
     if ends.size < count + 1:
         raise RecordError(f"{ends.size} conversions where {count + 1} were needed")
     ends = ends[-count:]

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import record
 from linefit import ramp_fit
 from sndr import RecordError
 
@@ -63,3 +64,11 @@ def test_garbled_ramp_fails(damage):
         vin = np.zeros_like(vin)
     with pytest.raises(RecordError):
         ramp_fit(vin, code, residue)
+
+
+def test_clipped_segment_shows_as_line_error():
+    vin, code, residue = ramp(gain=9.0)
+    clipped, peak = record.backend(residue)
+    assert peak > 0.5
+    _, error, _ = ramp_fit(vin, code, clipped)
+    assert error > 5e-3
