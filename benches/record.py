@@ -87,11 +87,11 @@ def backend(residue):
     return np.clip(residue, -BACKEND_RANGE, BACKEND_RANGE), float(np.max(np.abs(residue)))
 
 
-def code_margin(time, codes, dacen, ph2, vdd, band=0.1):
+def code_margin(time, codes, dacen, ph2, vdd, after=0.0, band=0.1):
     """Smallest time from the last code edge to DACEN over the conversions, and how many had a code edge.
 
-    A conversion runs from the rising to the falling edge of PH2; the first is
-    the bench's power-up and is left out. Its code edge ends when the last D
+    A conversion runs from the rising to the falling edge of PH2, and only those
+    that start after `after` count, so that the bench's warm-up is left out. Its code edge ends when the last D
     leaves the band from band*vdd to (1 - band)*vdd, and DACEN's edge is its
     rising vdd/2 crossing. A code that is still moving at DACEN gives a
     negative margin. Conversions in which no D moved have no edge.
@@ -101,7 +101,7 @@ def code_margin(time, codes, dacen, ph2, vdd, band=0.1):
     enables = crossings(time, dacen, vdd / 2, falling=False)
     low, high = band * vdd, (1 - band) * vdd
     margins = []
-    for start in rises[1:]:
+    for start in rises[rises > after]:
         later = falls[falls > start]
         if not later.size:
             break

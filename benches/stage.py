@@ -78,7 +78,7 @@ def main():
     worst, device, pair = stress.worst_voltage(devices, {name: wave[later] for name, wave in waves.items()})
 
     # CODE EDGES BEFORE DACEN
-    margin, edges = record.code_margin(data["time"], [data[name] for name in CODES], data["v(xdut.dacen)"], data["v(xdut.ph2)"], vdd)
+    margin, edges = record.code_margin(data["time"], [data[name] for name in CODES], data["v(xdut.dacen)"], data["v(xdut.ph2)"], vdd, conversion["start"])
 
     wrdata.figure("sndr_db", sndr_db)
     wrdata.figure("gain_fit", gain)

@@ -150,6 +150,13 @@ def test_code_margin_without_edges_fails():
         record.code_margin(data["time"], codes, data["v(dacen)"], data["v(ph2)"], VDD)
 
 
+def test_code_margin_leaves_out_the_warm_up():
+    data, codes = coded({1: (2, 6.5e-9, True), 3: (5, 3e-9, True)})
+    margin, edges = record.code_margin(data["time"], codes, data["v(dacen)"], data["v(ph2)"], VDD, after=100e-9)
+    assert margin == pytest.approx(6e-9 - 3.18e-9, abs=1e-11)
+    assert edges == 1
+
+
 def test_code_margin_without_dacen_fails():
     data, codes = coded({1: (2, 4e-9, True)})
     with pytest.raises(RecordError):
