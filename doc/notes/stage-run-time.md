@@ -9,4 +9,6 @@ A whole-stage transient costs 12 ms a Newton iteration with about 740 PSP transi
 | trapezoidal, reltol 1e-3, max step tclk/50, xtrtol=7 | 170 | 15 |
 | gear, reltol 1e-3, max step tclk/50, no XSPICE | 260 | 23 |
 
-XSPICE devices cut trtol to 1 unless xtrtol is set, which tripled the points. The stage bench sets xtrtol=7 because its PN driver edges need no finer steps than the analog edges around them. The configuration uses gear at reltol 1e-3, with which the first whole 64-sample tt run went through; both methods stop at LATCH as the ladder note describes. A 64-sample stage run takes about 24 minutes, four to five times the plan's estimate.
+XSPICE devices cut trtol to 1 unless xtrtol is set, which tripled the points. The benches now hold no XSPICE device, since the dither bits come from an Icarus run made before the bench.
+
+The benches now run trap with reltol 5e-4 and KLU, with breakpoints every 100 ps around each LATCH edge (see the note on whole-stage transients stopping at LATCH). At tt a fast cycle of the whole stage has about 600 accepted points and costs about 19 s of CPU, and a slow cycle about 930 points and 32 s.

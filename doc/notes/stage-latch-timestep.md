@@ -1,0 +1,59 @@
+# Whole-stage transients stopped at LATCH (fixed)
+
+The stage and core benches run the trapezoidal method with reltol 5e-4 and KLU, a maximum step of tclk/50, and forced breakpoints every 100 ps around each LATCH and DACEN edge. The breakpoints come from benches/latch_breakpoints.spice, which every whole-stage and core transient includes. KLU is set in the decks themselves, because it breaks .noise, which shares the project's [spice] options.
+
+## What failed
+
+Whole-stage runs stopped with "Timestep too small" a few hundred picoseconds after a rising LATCH edge, after anything from 3 to 50 clean conversions. The message named refp, refn or fast, which is only the first free node of the matrix. A run could also go through with a wrong answer, since a bubble code and a 1.19 V residue were seen at tt in the slow range where a run with smaller steps converted the same sample right.
+
+## Cause
+
+The step history of a stopped run shows it. In the slow range at tt (the 20-cycle deck of the counts below, REFP source resistance 5 ohm), the steps grew from 0.24 ns to 1.66 ns over the 8 ns of the strobe delay's RC ramp, 4 to 12.3 ns after the falling CLK edge. The last accepted point was 12.35 ns after that edge, and the next attempt spanned the LATCH edge and the regeneration of all eight latches. The PSP103 and r3_cmc models under OSDI have no voltage limiting, so the Newton iterates of that one oversized step ran away, a model returned NaN, and ngspice retried from the NaN and cut the step to 5e-21 s. The ten stopped runs below all stopped 11.8 to 13.1 ns after a falling CLK edge, at the LATCH edge of tt slow. Runs with the ladder made of ideal resistors stopped the same way, so the rppd is not the cause.
+
+## Fix
+
+A bench source that drives nothing, a PWL into 1 kohm, puts a corner every 100 ps into a window after each falling CLK edge. ngspice must land on every corner and restarts its step small after each one, so no step spans a latch decision. The window holds LATCH and DACEN at every corner and in both ranges. We measured the edges on the phase generator with the DAC drivers and the clock inverters of the eight StrongARM latches as its load (trap, reltol 5e-4, 50 ps maximum step), in ns after the falling CLK edge:
+
+| Corner | Range | PH2 | LATCH | DACEN |
+|---|---|---|---|---|
+| ff | fast | 1.08 | 3.49 | 4.65 |
+| tt | fast | 1.48 | 4.55 | 6.10 |
+| ss | fast | 2.31 | 6.75 | 9.13 |
+| ff | slow | 1.09 | 10.86 | 12.55 |
+| tt | slow | 1.48 | 13.65 | 15.94 |
+| ss | slow | 2.31 | 18.86 | 22.45 |
+
+The window runs from 2.5 to 11 ns in the fast range and from 9 to 24 ns in the slow range, so it opens at least 1 ns before LATCH at ff and closes at least 1.5 ns after DACEN at ss. The source of the other range is delayed past any run.
+
+## Accuracy
+
+Each range was run for ten cycles at tt with a tight-tolerance reference (trap, reltol 1e-5, KLU, maximum step 25 ps fast and 50 ps slow) and with the candidate settings, all with the breakpoints. The table compares conversions 4 to 9, after the two overrange cycles. Both settings give the same codes as the reference in every conversion, the overrange ones included.
+
+| Range | Settings | Codes | Largest residue error | CPU for ten cycles |
+|---|---|---|---|---|
+| fast | reference | | | 1081 s |
+| fast | trap, reltol 5e-4, KLU | equal | 36 uV | 186 s |
+| fast | gear, reltol 1e-3 | equal | 226 uV | 222 s |
+| slow | reference | | | 1598 s |
+| slow | trap, reltol 5e-4, KLU | equal | 19 uV | 20 cycles in 590 to 680 s |
+| slow | gear, reltol 1e-3 | equal | 63 uV | 312 s |
+
+The trapezoidal setting leaves less than a tenth of the 0.5 mV linearity limit and costs less than gear. In the second overrange cycle the OTA sits at a rail with a residue of 1.15 V, where all settings differ from the reference by 2 to 5 mV. That sample is in the warm-up and far outside the backend range.
+
+## Stop counts
+
+Slow range, 20 cycles, tt, trap with reltol 5e-4 and KLU, maximum step 4 ns. Each run changed the REFP source resistance by 1 milliohm, from 5.000 to 5.009 ohm, so that the runs are independent. A stopped run counts as a failure.
+
+| Step control | Runs | Stopped | Where | CPU a run |
+|---|---|---|---|---|
+| 4 ns maximum step only | 10 | STOPPED_BEFORE | 11.8 to 13.1 ns after a falling CLK edge | 94 to 376 s to the stop, 331 s through |
+| and breakpoints every 100 ps, 9 to 24 ns after each falling CLK edge | 10 | STOPPED_AFTER | | AFTER_CPU |
+
+One run of the first set that went through gave the same codes as the runs with breakpoints in all 20 conversions, with residues within 72 uV of theirs. The breakpoints raise the accepted points of a slow cycle from about 290 to 930 and the CPU time about twofold; in the fast range a ten-cycle run took 186 s with them.
+
+## Runs with these settings
+
+| Bench | Corner, range | Result | Wall time |
+|---|---|---|---|
+| stage, 70.5 cycles | tt slow | went through, 65.32 dB, fitted gain 3.9913 | 35.9 min |
+RESULTS_ROWS
