@@ -16,6 +16,8 @@ The core ramp at tt in the fast range (`signoff sim signoff/keivo.toml ramp --co
 | 2 | 10 | 0.673 mV |
 | 3 | 23 | 0.891 mV |
 
+The slow range shows the same at tt (`signoff sim signoff/keivo.toml ramp --corner tt --at fast_range=0`, schematic): a gain of 4.0024 and a line error of 1.145 mV in segment 3, with the first sample of each segment 0.63 to 1.15 mV above its line. The longer PH2 of the slow range does not shrink it.
+
 ## Cause, as far as found
 
 Two 16-cycle runs of the same core deck at tt fast held the input at -62.5 mV, on the boundary between codes -1 and 0. In one the code stayed at -1, in the other it alternated between -1 and 0, so that each code -1 conversion followed a residue of -249 mV instead of +250 mV.

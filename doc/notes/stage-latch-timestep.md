@@ -46,14 +46,22 @@ Slow range, 20 cycles, tt, trap with reltol 5e-4 and KLU, maximum step 4 ns. Eac
 
 | Step control | Runs | Stopped | Where | CPU a run |
 |---|---|---|---|---|
-| 4 ns maximum step only | 10 | STOPPED_BEFORE | 11.8 to 13.1 ns after a falling CLK edge | 94 to 376 s to the stop, 331 s through |
-| and breakpoints every 100 ps, 9 to 24 ns after each falling CLK edge | 10 | STOPPED_AFTER | | AFTER_CPU |
+| 4 ns maximum step only | 10 | 8 | 11.8 to 13.1 ns after a falling CLK edge | 94 to 376 s to the stop, 331 and 361 s through |
+| and breakpoints every 100 ps, 9 to 24 ns after each falling CLK edge | 10 | 0 | | 542 to 677 s |
 
-One run of the first set that went through gave the same codes as the runs with breakpoints in all 20 conversions, with residues within 72 uV of theirs. The breakpoints raise the accepted points of a slow cycle from about 290 to 930 and the CPU time about twofold; in the fast range a ten-cycle run took 186 s with them.
+The two runs of the first set that went through gave the same codes as the runs with breakpoints at the same resistance in all 20 conversions, with residues within 3 uV of theirs after the overrange cycles. The ten runs with breakpoints agree with each other on every code, and on every residue after the overrange cycles within 24 uV. The breakpoints raise the accepted points of a slow cycle from about 290 to 930 and the CPU time about twofold; in the fast range a ten-cycle run took 186 s with them.
 
 ## Runs with these settings
 
 | Bench | Corner, range | Result | Wall time |
 |---|---|---|---|
-| stage, 70.5 cycles | tt slow | went through, 65.32 dB, fitted gain 3.9913 | 35.9 min |
-RESULTS_ROWS
+| stage, 70.5 cycles | tt fast | went through, codes of the first ten cycles equal to the reference | 25.7 min |
+| stage, 70.5 cycles | tt slow | went through, codes of the first ten cycles equal to the reference | 35.9 min |
+| core ramp, 134.5 cycles | tt fast | went through | 29.8 min |
+| core ramp, 70.5 cycles | tt slow | went through | 19.3 min |
+
+Each was a `signoff sim signoff/keivo.toml BENCH --corner tt --at fast_range=N` run on the schematic, four runs sharing eight busy cores. The first ten cycles of the stage runs are the same runs as the ten-cycle candidates of the accuracy table, with the same residues.
+
+## Options that take effect
+
+signoff puts the project's [spice] options (gear, reltol 1e-3) into an .option line ahead of the deck, and the deck's own .option line comes later. The later line wins: the option listing that the stage and ramp decks print after the run shows the trapezoidal method, reltol 5e-4 and KLU, and the log reports KLU as the solver. The other benches keep the project's options.
