@@ -8,7 +8,7 @@ Whole-stage runs stopped with "Timestep too small" a few hundred picoseconds aft
 
 ## Cause
 
-The step history of a stopped run shows it. In the slow range at tt (the 20-cycle deck of the counts below, REFP source resistance 5 ohm), the steps grew from 0.24 ns to 1.66 ns over the 8 ns of the strobe delay's RC ramp, 4 to 12.3 ns after the falling CLK edge. The last accepted point was 12.35 ns after that edge, and the next attempt spanned the LATCH edge and the regeneration of all eight latches. The PSP103 and r3_cmc models under OSDI have no voltage limiting, so the Newton iterates of that one oversized step ran away, a model returned NaN, and ngspice retried from the NaN and cut the step to 5e-21 s. The ten stopped runs below all stopped 11.8 to 13.1 ns after a falling CLK edge, at the LATCH edge of tt slow. Runs with the ladder made of ideal resistors stopped the same way, so the rppd is not the cause.
+The step history of a stopped run shows it. In the slow range at tt (the 20-cycle deck of the counts below, REFP source resistance 5 ohm), the steps grew from 0.24 ns to 1.66 ns over the 8 ns of the strobe delay's RC ramp, 4 to 12.3 ns after the falling CLK edge. The last accepted point was 12.35 ns after that edge, and the next attempt spanned the LATCH edge and the regeneration of all eight latches. The PSP103 and r3_cmc models under OSDI have no voltage limiting, and the iterates read with ngdebug on earlier stops ran to kilovolts within that one oversized step until a model returned NaN, from which ngspice retried (Toolchain notes for keivo, ngspice). Here the step was cut to 5e-21 s. The eight stopped runs below all stopped 11.8 to 13.1 ns after a falling CLK edge, at the LATCH edge of tt slow. Runs with the ladder made of ideal resistors stopped the same way, so the rppd is not the cause.
 
 ## Fix
 
@@ -35,7 +35,7 @@ Each range was run for ten cycles at tt with a tight-tolerance reference (trap, 
 | fast | trap, reltol 5e-4, KLU | equal | 36 uV | 186 s |
 | fast | gear, reltol 1e-3 | equal | 226 uV | 222 s |
 | slow | reference | | | 1598 s |
-| slow | trap, reltol 5e-4, KLU | equal | 19 uV | 20 cycles in 590 to 680 s |
+| slow | trap, reltol 5e-4, KLU | equal | 19 uV | 542 to 677 s for 20 cycles |
 | slow | gear, reltol 1e-3 | equal | 63 uV | 312 s |
 
 The trapezoidal setting leaves less than a tenth of the 0.5 mV linearity limit and costs less than gear. In the second overrange cycle the OTA sits at a rail with a residue of 1.15 V, where all settings differ from the reference by 2 to 5 mV. That sample is in the warm-up and far outside the backend range.
