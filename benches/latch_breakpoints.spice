@@ -1,10 +1,8 @@
 * LATCH BREAKPOINTS
-* The step controller lets the step grow along the strobe delay's RC ramp, and the next
-* attempt spans LATCH and the regeneration of every latch, where the OSDI models run to NaN.
-* These sources drive nothing. Their corners are breakpoints every 100 ps from before LATCH
-* at ff to after DACEN at ss, repeated each period from the falling CLK edge, which the
-* including deck must place at whole multiples of tclk. Each range delays the other's
-* source past any run.
+* Corners every 100 ps from before LATCH at ff to after DACEN at ss, after each falling CLK
+* edge, which the including deck places at whole periods of tclk. Without them the step grows
+* along the strobe delay until one step spans every latch decision, where the OSDI models run
+* to NaN. The sources drive nothing, and each range delays the other's past any run.
 vlatch_fast LATCH_FAST 0 pwl(0 0 2.5n 1m 2.6n 0 2.7n 1m 2.8n 0 2.9n 1m 3.0n 0 3.1n 1m
 + 3.2n 0 3.3n 1m 3.4n 0 3.5n 1m 3.6n 0 3.7n 1m 3.8n 0 3.9n 1m
 + 4.0n 0 4.1n 1m 4.2n 0 4.3n 1m 4.4n 0 4.5n 1m 4.6n 0 4.7n 1m
