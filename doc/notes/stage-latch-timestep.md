@@ -23,7 +23,7 @@ A bench source that drives nothing, a PWL into 1 kohm, puts a corner every 100 p
 | tt | slow | 1.48 | 13.65 | 15.94 |
 | ss | slow | 2.31 | 18.86 | 22.45 |
 
-The window runs from 2.5 to 11 ns in the fast range and from 9 to 24 ns in the slow range, so it opens at least 1 ns before LATCH at ff and closes at least 1.5 ns after DACEN at ss. The source of the other range is delayed past any run.
+In the whole-stage runs at tt the codes crossed VDD/2 4.90 to 5.22 ns after the falling CLK edge with DACEN at 6.06 ns in the fast range, and 13.82 to 14.39 ns with DACEN at 15.70 to 15.93 ns in the slow range. The window runs from 2.5 to 11 ns in the fast range and from 9 to 24 ns in the slow range, so it opens at least 1 ns before LATCH at ff and closes at least 1.5 ns after DACEN at ss. The source of the other range is delayed past any run.
 
 ## Accuracy
 
