@@ -57,6 +57,8 @@ The two runs of the first set that went through gave the same codes as the runs 
 |---|---|---|---|
 | stage, 70.5 cycles | tt fast | went through, codes of the first ten cycles equal to the reference | 25.7 min |
 | stage, 70.5 cycles | tt slow | went through, codes of the first ten cycles equal to the reference | 35.9 min |
+| stage, 70.5 cycles | ss fast | went through | 22.9 min |
+| stage, 70.5 cycles | ff fast | went through | 22.2 min |
 | core ramp, 134.5 cycles | tt fast | went through | 29.8 min |
 | core ramp, 70.5 cycles | tt slow | went through | 19.3 min |
 
