@@ -3,6 +3,7 @@ keivo stage: power-up from a supply ramp with the clock running
 .include ../cells/flash.spice
 .include ../cells/stage.spice
 .include drivers.spice
+.include latch_breakpoints.spice
 
 * CONDITIONS
 .param fast_range=1
@@ -35,8 +36,7 @@ rsn VCMS INN 25
 * CLOCK, RANGE, DITHER OFF
 * The clock buffer sits on the ramping supply, so CLK never stands above VDD.
 vclk CLKS 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
-xclk1 CLKS clk_b VSUPPLY 0 bench_inv
-xclk2 clk_b CLKD VSUPPLY 0 bench_inv
+xclk CLKS CLKD VSUPPLY 0 bench_buffer
 rclk CLKD CLK 50
 rfast VSUPPLY FAST {fast_range > 0.5 ? 1k : 1g}
 rfastdown FAST 0 {fast_range > 0.5 ? 1g : 1k}
@@ -53,6 +53,8 @@ xclp LP 0 cap_cmim w=16.28u l=16.28u
 rln OUTN LN 100
 xcln LN 0 cap_cmim w=16.28u l=16.28u
 
+* KLU is set here, not for the whole project, because it breaks .noise.
+.option method=trap reltol=5e-4 klu
 .tran {tclk/200} {tstop} 0 {tclk/50}
 .save v(lp) v(ln) v(xdut.ph2) v(vdd)
 
