@@ -37,23 +37,3 @@ def worst_voltage(devices, waves):
             if value > worst[0]:
                 worst = (value, instance, "-".join(pair))
     return worst
-
-
-def driven_early(time, opens, closes, gates_on_high, gates_on_low, vdd):
-    """Count (switch, window) pairs in which a DAC switch gate was on.
-
-    A window runs from a sampling edge to the next DACEN rising edge, when every
-    DAC switch must be open. NMOS gates are on above vdd/2, PMOS gates below.
-    """
-    if len(opens) == 0 or len(opens) != len(closes) or np.any(np.asarray(closes) <= np.asarray(opens)):
-        raise RecordError("the DAC windows are missing or out of order")
-    if not gates_on_high or not gates_on_low:
-        raise RecordError("no DAC switch gate waveforms")
-    count = 0
-    for start, end in zip(opens, closes):
-        inside = (time >= start) & (time <= end)
-        if not np.any(inside):
-            raise RecordError(f"no time point between {start} and {end}")
-        count += sum(bool(np.any(wave[inside] > vdd / 2)) for wave in gates_on_high)
-        count += sum(bool(np.any(wave[inside] < vdd / 2)) for wave in gates_on_low)
-    return count

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sndr import RecordError
-from stress import driven_early, subcircuit_devices, worst_voltage
+from stress import subcircuit_devices, worst_voltage
 
 NETLIST = """
 .subckt booster VIN GATE VDD VSS
@@ -44,22 +44,3 @@ def test_drain_source_and_sign_count():
 def test_missing_node_fails():
     with pytest.raises(RecordError):
         worst_voltage([("x1", "d", "g", "s")], {"d": np.zeros(3), "g": np.zeros(3)})
-
-
-def test_early_gates_are_counted():
-    time = np.linspace(0, 10, 101)
-    low = np.zeros(101)
-    high = np.full(101, 1.2)
-    early_n = np.where((time > 2) & (time < 2.5), 1.2, 0.0)   # NMOS on inside the first window
-    early_p = np.where((time > 7) & (time < 7.5), 0.0, 1.2)   # PMOS on inside the second window
-    late_n = np.where((time > 4.2) & (time < 5), 1.2, 0.0)   # on only between DACEN and the end of PH2
-    assert driven_early(time, [1, 6], [4, 9], [low, late_n], [high], 1.2) == 0
-    assert driven_early(time, [1, 6], [4, 9], [early_n, late_n], [early_p], 1.2) == 2
-
-
-def test_bad_windows_fail():
-    time = np.linspace(0, 10, 101)
-    with pytest.raises(RecordError):
-        driven_early(time, [], [], [np.zeros(101)], [np.zeros(101)], 1.2)
-    with pytest.raises(RecordError):
-        driven_early(time, [5], [4], [np.zeros(101)], [np.zeros(101)], 1.2)
