@@ -6,11 +6,11 @@ xcsp CMO OUTP cap_cmim w=8.11u l=8.11u
 xcsn CMO OUTN cap_cmim w=8.11u l=8.11u
 
 * REFRESH CAPACITORS
-* As large as the sense capacitors. Each PH2 then removes about half of the
-* common-mode error, which the slow range needs to settle within ten cycles of
-* power-up.
-xcrp RTP RBP cap_cmim w=8.11u l=8.11u
-xcrn RTN RBN cap_cmim w=8.11u l=8.11u
+* Twice the sense capacitors, 200 fF. Clock charge that reaches a refresh plate while it
+* sits on CMO shifts the output common mode by that charge over the refresh capacitance,
+* and the drawn core puts about 10 fF of clock wiring on each plate.
+xcrp RTP RBP cap_cmim w=11.48u l=11.48u
+xcrn RTN RBN cap_cmim w=11.48u l=11.48u
 
 * PH1 SWITCHES
 * Every switch here passes a level near 0.55 V, so all are transmission gates of

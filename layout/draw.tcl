@@ -11,6 +11,8 @@ namespace eval draw {
     variable right 0        ;# right edge of all rows
     variable trunk_pitch 1.0
     variable least_tracks 0 ;# bottom channel height of a row, in tracks, at least
+    variable quiet {}       ;# trunks kept apart from their neighbours
+    variable quiet_space 4.0
 }
 
 proc grid {value} {
@@ -213,6 +215,7 @@ proc row_stubs {placed} {
 }
 
 # Summing nodes take the track next to the devices, with VSS beside them as a shield.
+# Quiet nets take the far tracks, two empty tracks away from the rest.
 proc channel_nets {side stubs} {
     set nets {}
     foreach stub $stubs {
@@ -223,10 +226,13 @@ proc channel_nets {side stubs} {
         if {$net in $nets} {lappend first $net}
     }
     set rest {}
+    set quiet {}
     foreach net $nets {
-        if {$net ni $first} {lappend rest $net}
+        if {$net in $first} continue
+        if {$net in $draw::quiet} {lappend quiet $net} else {lappend rest $net}
     }
-    return [concat $first $rest]
+    if {[llength $quiet] && [llength $rest]} {set quiet [concat - - $quiet]}
+    return [concat $first $rest $quiet]
 }
 
 proc channel {side edge} {
@@ -235,6 +241,10 @@ proc channel {side edge} {
     set index 0
     foreach net $nets {
         set yt [expr {$edge + $sign * (1.0 + $index * $draw::pitch)}]
+        if {$net eq "-"} {
+            incr index
+            continue
+        }
         set xs {}
         foreach stub $draw::stubs {
             lassign $stub stub_side stub_net xs_stub ys layer
@@ -272,8 +282,10 @@ proc trunks {ports first left} {
     }
     set x [expr {$draw::right + 3.0}]
     foreach net [lrange $nets [llength $left] end] {
+        if {$net in $draw::quiet} {set x [expr {$x + $draw::quiet_space}]}
         dict set xtrunk $net $x
         set x [expr {$x + $draw::trunk_pitch}]
+        if {$net in $draw::quiet} {set x [expr {$x + $draw::quiet_space}]}
     }
 
     foreach track $draw::tracks {

@@ -4,6 +4,12 @@ cellname rename (UNNAMED) mdac
 load mdac
 source [file join [file dirname [info script]] draw.tcl]
 
+# QUIET NETS
+# The passive CMFB sets the output common mode by charge balance on 100 fF refresh
+# capacitors, so a few fF from a clock line to a refresh plate shifts it by tens of mV.
+# These nets take the far tracks of each channel and keep 4 um from other trunks.
+set draw::quiet {CMO CMI BCM VCM xcmfb_rtp xcmfb_rbp xcmfb_rtn xcmfb_rbn}
+
 set ports {INP INN GATEP GATEN OUTP OUTN FBP FBN CMO CMI PH1 PH1B PH1E PH2 PH2B
     DITHER_REFP_GATE_P DITHER_REFN_GATE_P DITHER_REFP_GATE_N DITHER_REFN_GATE_N DITHER_HOLD
     REFP REFN VCM VCMI BP BPC BNC BN BCM VDD VSS}
@@ -140,8 +146,8 @@ set y [row $y 2.0 [list \
     [list cap cc2 $ota(miller) xota_zb OUTN] \
     [list cap csp 8.11 CMO OUTP] \
     [list cap csn 8.11 CMO OUTN] \
-    [list cap crp 8.11 xcmfb_rtp xcmfb_rbp] \
-    [list cap crn 8.11 xcmfb_rtn xcmfb_rbn] \
+    [list cap crp 11.48 xcmfb_rtp xcmfb_rbp] \
+    [list cap crn 11.48 xcmfb_rtn xcmfb_rbn] \
     [list cap decouple_vcm 15 VCM VSS]]]
 set y [row $y 2.0 [list \
     [list cap decouple_refp1 25 REFP VSS] \
