@@ -72,7 +72,8 @@ xcc2 ZB OUTN cap_cmim w=33u l=33u
 * The output short alone leaves the previous residue on the Miller capacitors, because
 * O1 has no low-impedance path in PH1, and PH2 then settles from a start that depends
 * on it (0.2% of the previous residue at the read-out). Shorting O1A to O1B in PH1
-* clears that charge. O1 sits near 0.45 V, so one NMOS is enough.
-xeq O1A PH1 O1B VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* clears that charge. O1 reaches 0.68 V at ss, 1.08 V, -40 C, where a 0.13 um NMOS is
+* off (2.5 Mohm). At 0.5 um the lower threshold gives 3.4 kohm there, 0.28 kohm at tt.
+xeq O1A PH1 O1B VSS sg13_lv_nmos w=20u l=0.5u ng=2 ad=5.8p as=5.8p pd=41.16u ps=41.16u
 
 .ends ota

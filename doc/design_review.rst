@@ -137,11 +137,12 @@ Findings
        schematic; 9 fF of wiring across each Cf would move the gain from
        3.95 to 3.83 unseen.
      - blocks interstage_gain on silicon
-     - Once mdac is drawn, its entry gets its layout, the ramp and loop
-       benches simulate its extracted netlist at every corner, and a missing
-       extraction fails.
-     - Not built yet: the mdac layout is pending, and the rows run on the
-       schematic until then.
+     - mdac is drawn; its entry in the keivo configuration has its layout
+       and no wire estimates, so every bench simulates its extracted netlist
+       at every corner, and a missing layout fails.
+     - interstage_gain, residue_linearity, ota_phase_margin and
+       cm_phase_margin on the extracted core; signoff/mdac.toml (drc, lvs,
+       pex, ota_phase_margin).
    * - S3
      - DITHER drives the dither switches through PH2 with no latch; the GEC
        logic launches the next bit at the edge that ends PH2, before the
@@ -266,15 +267,19 @@ a run or by the netlist.
      - The comparator's top-plate reset was 1 um against the MDAC's 24 um, so
        the flash sampled 0.22 ns (tt) to 0.46 ns (ss) behind the MDAC.
      - costs margin, can fail at ss
-     - Reset sized to the comparator's top-plate node.
+     - Reset widened from 1 um to 6 um, which also makes up for the
+       comparator's slower 2 um sampling switch. Flash lag at ss fast went
+       from 0.61 ns (17.5 mV) to 0.065 ns (1.9 mV), 0.031 ns at tt.
      - The recorded skew run at ss in the design note on flash sampling skew;
        stage_corners.
    * - C6
      - Each comparator had its own input in the thresholds bench, which
        cancelled the kick that one shared input puts on each tap.
      - flash_threshold reads low
-     - A pass with one shared input at each found threshold.
-     - flash_threshold.
+     - A pass with one shared input re-searches each threshold within +-4 mV
+       of its own-input value; the row is judged on the shared-input error.
+       The shift reached 2.75 mV at ss fast.
+     - flash_threshold (5 samples, every corner, both ranges).
    * - C7
      - dac_gating counted DAC gates on before DACEN, which the gating made zero
        by construction; a code arriving after DACEN was not covered.

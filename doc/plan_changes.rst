@@ -73,3 +73,73 @@ Benches and CI time
 * The clocked stage has no DC operating point that ngspice finds, so the stage
   and ramp benches start cold (uic) and settle in six warm-up cycles, the first
   two of them at a 10% overrange input for the device-stress figure.
+
+Changes of the corner and layout cut
+====================================
+
+This cut closed the corners and drew the MDAC core. It changed the plan in the
+places below. Figures are from signoff runs named in the README and the design
+notes.
+
+OTA (Blocks: ota; Budgets: Gain, settling and stability; Noise)
+---------------------------------------------------------------
+
+* The OTA takes PH1 as a port. An 8 um by 0.13 um NMOS shorts the two
+  first-stage outputs (O1A to O1B) while PH1 is high. Without it the Miller
+  capacitors carried the previous residue through PH1 and PH2 started from a
+  state that depended on it: 0.2% of the previous residue reached the next
+  read-out, 0.9 mV of segment line error on the core ramp at tt.
+* The input pair is 125 um by 0.25 um (was 100 um by 0.2 um), against the
+  kit's length mismatch, which set most of the OTA offset at ff. Cp on each
+  summing node is now 414 to 459 fF on the extracted core (plan: 150 fF), so
+  the feedback factor is about 300 / (300 + 1200 + 75 + 440) = 0.149.
+  Noise at 105 C on the extracted core is 157.7 to 176.3 uV against 180 uV.
+
+CMFB (Blocks: cmfb)
+-------------------
+
+* The refresh capacitors are 200 fF, twice the sense capacitors. Clock charge
+  that reaches a refresh plate while it sits on CMO or an output shifts the
+  output common mode by that charge over the refresh capacitance, and the drawn
+  core leaves about 10 fF of clock coupling on each plate.
+* The CMFB takes PH1B and PH2B as ports from mdacdrive instead of making them,
+  so every switch gate of the drawn core is a port.
+
+Flash (Blocks: comparator)
+--------------------------
+
+* The comparator's top-plate reset is 6 um wide (was 1 um), so the flash samples
+  within 0.07 ns of the MDAC at ss.
+* The latch input pair is 16 um by 0.3 um and the preamp pair 24 um by 0.2 um,
+  against the kit's length mismatch, and the sampling capacitors are 152 fF.
+
+Start-up (Stage ports)
+----------------------
+
+* The references and IREF are made from VDD on the chip and never stand above
+  it. The start-up bench ramps them with VDD, feeds VDD through 1 ohm and takes
+  the clock from a buffer on the ramping supply.
+
+Layout (Files and targets; Blocks: mdac)
+----------------------------------------
+
+* The drawn core has rows of devices with a Metal4 track per net in each
+  channel and Metal5 trunks right and left of the rows. The CMFB nets, CMO,
+  CMI, BCM and VCM keep two empty tracks and 4 um of trunk spacing from other
+  nets. The core is about 198,000 um2 (plan floor plan: 150 um by 250 um for
+  the whole stage).
+* The noise row runs .noise on the extracted core, since the schematic of the
+  drawn core carries no wire estimates; it stays an estimate from .noise plus
+  kT/C.
+
+Benches and CI time
+-------------------
+
+* Transient decks use trapezoidal integration at reltol 5e-4 with KLU, and a
+  source that drives nothing forces a time point every 100 ps around each LATCH
+  edge. A slow-range cycle then costs about twice the CPU of the plan's
+  measurement.
+* The dither bits come from the LFSR run in Icarus before the benches, driven
+  through a CMOS buffer, instead of d_cosim inside the run.
+* The thresholds bench forces time points every 50 ps around LATCH and adds a
+  shared-input pass, which triples its run time to 3.5 to 6 minutes.

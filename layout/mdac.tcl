@@ -117,7 +117,7 @@ foreach {name drain gate} {1 xota_fa O1A  2 xota_fa O1B  3 xota_fb O1A  4 xota_f
 }
 lappend stack [list res rz1 {*}$ota(zero) xota_o1a xota_za VSS]
 lappend stack [list res rz2 {*}$ota(zero) xota_o1b xota_zb VSS]
-lappend stack [list nmos eq 8 0.13 1 xota_o1a PH1 xota_o1b VSS]
+lappend stack [list nmos eq 10 0.5 2 xota_o1a PH1 xota_o1b VSS]
 set y [row $y 0.6 $stack]
 
 set cascodes [interleave nmos ncascode mnc {{xota_o1a BNC xota_fa VSS} {xota_o1b BNC xota_fb VSS}}]
