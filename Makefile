@@ -71,7 +71,7 @@ signoff: build
 # Crossed corners, run once outside CI and recorded in the crossed-corners note
 .PHONY: crossed
 crossed: build
-	signoff sim signoff/crossed/keivo-crossed.toml thresholds loop noise otacm --out build/crossed -j $(JOBS)
+	signoff sim signoff/crossed/keivo-crossed.toml thresholds loop noise otacm startup --out build/crossed -j $(JOBS)
 
 clean:
 	rm -rf build

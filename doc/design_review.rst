@@ -367,3 +367,84 @@ in it.
      - costs margin
      - GATEP, GATEN and LATCH carry the loads of the eight comparators.
      - ramp at ss.
+
+Review of the corner and layout cut
+-----------------------------------
+
+The changes of this cut (see the plan changes note) were given, with the
+specification and the plan, to a reviewer who had no part in them and worked by
+hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - F1
+     - The PH1 short between the OTA's first-stage outputs was an 8 um by
+       0.13 um NMOS. At ss, 1.08 V, -40 C the outputs sit at 0.67 V, so its
+       VGS is 0.41 V, below threshold; the residue memory that it removes
+       would return there.
+     - blocks residue_linearity at ss
+     - The short is now 20 um by 0.5 um. An operating point at ss, -40 C with
+       O1 at 0.68 V gives 3.4 kohm (2.5 Mohm for the old device), 0.28 kohm at
+       tt and 0.18 kohm at ff.
+     - residue_linearity and interstage_gain at ss on the extracted core; the
+       residue memory runs at ss in the design note on residue memory.
+   * - F2
+     - The CI time table of the plan is out of date: 550 to 900 CPU minutes,
+       69 to 113 minutes on 8 cores, against 40 to 55.
+     - costs CI time
+     - Not fixed. The measured minutes of each bench and the CI wall time are
+       in the README.
+     - CI wall time in the README.
+   * - F3
+     - The larger summing-node capacitance lowers beta to 0.148 to 0.151, so
+       the fast-range closed-loop time constant is 2.5 to 2.8 ns against the
+       plan's 2.5 ns.
+     - minor
+     - Accepted: the settling error stays near 0.1%, linear, and within the
+       gain window.
+     - interstage_gain and residue_linearity on the extracted core.
+   * - F4
+     - About 10 fF of clock coupling left on each refresh plate shifts the
+       output common mode by up to about 54 to 66 mV by the plan's figures,
+       eating the output-stage headroom at ss.
+     - costs margin
+     - Quiet routing of the CMFB nets and 200 fF refresh capacitors; the shift
+       measured at tt fast on a scratch core run is -18 mV, of which -14 mV is
+       the replica offset. A CMFB block with its own trunks is left open.
+     - startup (output common mode at every corner, both ranges).
+   * - F5
+     - The ramp bench loads GATEP, GATEN and LATCH like the comparators but
+       not PH1E, whose load doubled with the 6 um comparator reset.
+     - minor
+     - Not fixed in this cut; listed in signoff/pending.
+     - stage bench, which carries every comparator.
+   * - F6
+     - The schematic of the drawn core has no wire estimates, and the noise
+       row now runs on the extracted core.
+     - minor
+     - Every bench simulates the extraction, so no keivo run uses the bare
+       schematic. The noise figure is stated as an estimate from .noise on the
+       extracted core plus kT/C.
+     - input_noise; README.
+   * - F7
+     - The dither bits are computed in Icarus before the run and played in
+       through a CMOS buffer, instead of the LFSR acting during the run.
+     - minor
+     - Kept, because d_cosim advanced the LFSR on rejected time steps. The
+       same RTL makes the bits, and every stage run checks them against the
+       LFSR's sequence. Stated in the README.
+     - stage bench dither check; tests/test_lfsr.py.
+   * - F8
+     - At beta = 0.1475 the 3 mV MDAC offset share allows 1.77 mV of OTA
+       offset, not 2 mV.
+     - none
+     - The ota_offset row stays at +-2 mV; the worst of its 30 draws is
+       1.79 mV at ff fast, and the range budget keeps 4.2 mV spare at 2 mV.
+     - ota_offset.

@@ -43,3 +43,15 @@ The offset of the nominal sample is the systematic one and is below 1e-8 mV ever
 - Noise is closest to its limit at the bcs capacitors: 178.1 uV at crossing b and 177.4 uV at crossing a in the fast range, against 178.1 uV at the ff signoff corner. The sampled kT/C terms follow the capacitor corner and not the process.
 - The loop crossover falls to 51.7 MHz at crossing c in the fast range (60.3 MHz at ff), with the compensation capacitor at wcs, and the phase margin rises with it.
 - The thresholds runs took 223 to 342 s each.
+
+## Start-up at the crossings
+
+The start-up bench was added to the crossed configuration later and run in the slow range only (`signoff sim signoff/crossed/keivo-crossed.toml startup --at fast_range=0`, extracted core, before rshunt was set in the start-up deck):
+
+| Crossing | Output common-mode error | Differential error | Limit | Met |
+|---|---|---|---|---|
+| a: ff, 1.08 V, 105 C, bcs | 16.0 mV | 0.07 mV | 20 mV | yes |
+| b: ss, 1.08 V, -40 C, bcs | run stopped at 81 ns in the supply ramp | | 20 mV | not measured |
+| c: ff, 1.32 V, 105 C, wcs | 21.1 mV | 0.05 mV | 20 mV | no |
+
+Crossing b is the start-up stop described in the note on start-up runs stopped during the supply ramp. Crossing c misses the row by 1.1 mV; the common-mode shift that the drawn CMFB picks up from clock wiring grows with the wcs capacitance and the 1.32 V clock swing. The fast range was not run at the crossings.

@@ -42,3 +42,7 @@ An NMOS of 8 um by 0.13 um shorts O1A to O1B while PH1 is high, inside the OTA. 
 | 8 um O1 short | 249.658 mV | 249.652 mV | 0.006 mV | +0.2 / -0.2 mV |
 
 With the 8 um short and the drawn core, the core ramp at tt gives a line error of 0.039 mV in the fast range and 0.009 mV in the slow range, and gains of 3.9964 and 3.9967 (`signoff sim signoff/keivo.toml stage ramp startup --corner tt`, extracted core, before the CMFB refresh capacitors were doubled). The whole stage at tt gives 73.75 dB in the fast range and 83.5 dB in the slow range in the same run, against 66.6 and 65.3 dB before. The loop bench on the extracted core with the short gives 62.6 to 75.6 degrees of phase margin at tt, ss and ff in both ranges (`signoff sim signoff/keivo.toml loop noise otacm --corner tt,ss,ff`, before the CMFB change).
+
+## At ss
+
+A review of the change found that the 8 um by 0.13 um short is off at ss, 1.08 V, -40 C, where O1 sits at 0.68 V (an operating point gives 2.5 Mohm). It is now 20 um by 0.5 um in two fingers, 3.4 kohm at ss and 0.28 kohm at tt. The same two 16-cycle runs at ss, 1.08 V, -40 C on the drawn core with that device give 250.757 mV with the code held and 250.489 mV with it alternating, a memory of 0.27 mV for a 500 mV step (0.05%). What is left comes from the PH1 output short, which at ss leaves about +-50 mV of the previous residue on the outputs at the end of PH1. A wider output short would take the rest.
