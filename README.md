@@ -2,7 +2,7 @@
 
 keivo is the first stage of a pipelined ADC for IHP SG13G2, delivered as hard IP for the receive-monitor path of an optical-link chip. It samples a 1.0 Vpp differential input, resolves it into nine levels with a flash of eight comparators, and hands a gain-of-4 residue to the next stage at 20 MS/s, or at 5 MS/s in a low-power range (pin FAST). A one-bit pseudo-random dither of a quarter flash step rides on the residue, so that background gain error correction (GEC) can measure the true interstage gain by correlation and rescale the residue. The amplifier therefore runs without gain boosting.
 
-Every block is hand-written SPICE on sg13_lv transistors, cap_cmim capacitors and rppd resistors, one block a file in `cells/`.
+Every block is hand-written SPICE on sg13_lv transistors, cap_cmim capacitors and rppd resistors, one block a file in `cells/`. The MDAC core (capacitor array, switches, OTA and CMFB) is drawn in Magic from the kit's device generators by `layout/mdac.tcl`, and every bench simulates its extraction.
 
 ## Block diagram
 
@@ -12,14 +12,19 @@ Every block is hand-written SPICE on sg13_lv transistors, cap_cmim capacitors an
          |    +-----------+                  |                   |
          |                                   v                   v
          |    +-------------------------------+     +-------------------------+
-         +--->| flash: ladder + 8 comparators |---->| mdac: 8+8 units, dither |----> OUTP/OUTN
-         |    +-------------------------------+ D   | unit, Cf, DAC drivers,  |      (residue, G = 4)
-         |                 ^                   [7:0]| ota + cmfb              |
-         +-----------------|--------------------------->                    |
+         +--->| flash: ladder + 8 comparators |---->| mdacdrive: DAC drivers, |
+         |    +-------------------------------+ D   | phase complements,      |
+         |                 ^                   [7:0]| dither latches          |
+         |                 |                        +------------+------------+
+         |                 |                                     | switch gates
+         |                 |                        +------------v------------+
+         +-----------------|----------------------->| mdac (drawn): 8+8 units,|----> OUTP/OUTN
+                           |                        | dither unit, Cf, ota,   |      (residue, G = 4)
+                           |                        | cmfb                    |
                            |                        +-------------------------+
- CLK, FAST --> phases --> PH1 PH1E PH2 LATCH DACEN       ^           ^
+ CLK, FAST --> phases --> PH1 PH1E PH2 LATCH DACEN
  IREF, FAST --> bias --> BIASP (preamps), BP BPC BNC BN BCM (ota, cmfb)
- DITHER, DITHER_EN --> latched in mdac while PH1 is high
+ DITHER, DITHER_EN --> latched in mdacdrive while PH1 is high
  REFP, REFN, VCM, VCMI from the bench
 ```
 
@@ -39,83 +44,102 @@ The residue is `Vres = G (Vin - k Vref/4 - r Vref/16)` with k = (comparators hig
 | D0..D7 | out | Thermometer code, latched; Dm is high above threshold m (-437.5 mV for D0 up to +437.5 mV for D7) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
+The references and IREF are made from VDD on the chip and must never stand above VDD, at power-up too. A reference ahead of VDD forward-biases the wells of the REFP switches. The start-up bench ramps them with VDD, through 1 ohm of supply resistance.
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by the CI run of commit 06f42b1 on 2026-12-19 (`.ci/run`, `signoff run signoff/keivo.toml`), unless the run column names another. Noise is at 105 C, as the row asks; the others are at the corner's own temperature. The verdict of that run is SIGNOFF OPEN: the rows marked open stand in `signoff/pending` with their reasons.
+Every figure below names its run (last column, listed under the table). "Extracted" means the MDAC core is its Magic extraction and the other cells are schematics with junction areas and wire estimates; "schematic" means every cell is a schematic. Noise is at 105 C, as the row asks; the others are at the corner's own supply and temperature (tt 1.2 V 27 C, ss 1.08 V -40 C with wcs passives, ff 1.32 V 105 C with bcs passives). The noise figure is an estimate from .noise on the extracted core plus the sampled kT/C terms, not a transient noise result.
 
-| Row | Limit | Corner, range | Figure | Status |
-|---|---|---|---|---|
-| ota_phase_margin | at least 55 deg | tt fast / slow | 79.8 / 72.1 deg | met |
-| | | ss fast / slow | 82.5 / 70.8 deg | met |
-| | | ff fast / slow | 73.8 / 70.3 deg | met |
-| cm_phase_margin | at least 45 deg | tt, ss, ff, both | 107.8 to 113.5 deg | met |
-| input_noise | at most 180 uV | tt fast / slow | 164.7 / 164.8 uV | met |
-| | | ss fast / slow | 158.5 / 157.7 uV | met |
-| | | ff fast / slow | 175.1 / 174.2 uV | met |
-| flash_threshold (5 samples) | at most 25 mV | tt fast / slow | 11.25 / 9.25 mV | met |
-| | | ss fast / slow | 6.75 / 8.75 mV (one slow sample stopped) | open |
-| | | ff fast / slow | 29.25 / 25.25 mV | open |
-| ota_stage2_current (5 samples, project row) | 0.3 to 0.7 | tt | 0.47 to 0.53 | met |
-| | | ss, ff, in `signoff sim signoff/keivo.toml otacm --corner ss,ff` | 0.39 to 0.53 | met |
-| ota_offset (5 samples, project row) | +-2 mV | tt | -0.93 to 1.57 mV | met |
-| | | ff fast, in `signoff sim ... otacm --corner ss,ff` | 2.44 mV in one sample | open |
-| startup | at most 20 mV | ff fast / slow | 10.1 / 0.4 mV | met where measured |
-| | | ss fast | 8.2 mV | met where measured |
-| | | tt fast, tt slow, ss slow | run stopped | open |
-| stage_typical, stage_corners | at least 62 dB | ff slow | 14.3 dB, fitted gain 2.87 | open |
-| | | tt, ss both, ff fast | run stopped | open |
-| power_fast, power_slow | 6 mW, 2 mW | tt | run stopped | open |
-| device_stress (project row) | at most 1.5 V | ff slow | 1.375 V | met where measured |
-| dac_gating (project row) | 0 | ff slow | 0 | met where measured |
-| interstage_gain | 3.85 to 4.02 | ff fast | 3.81 | open |
-| | | tt, ss both, ff slow | run stopped | open |
-| residue_linearity | at most 0.5 mV | ff fast | 33.5 mV (segment 0) | open |
-| | | tt fast, ss fast | run stopped | open |
+| Row | Limit | Corner, range | Figure | Source | Run |
+|---|---|---|---|---|---|
+| stage_typical, stage_corners | at least 62 dB | tt fast / ss fast / ff fast | 73.33 / 63.29 / 75.44 dB (fitted gain 3.9917 / 3.9967 / 3.9871) | extracted | CI |
+| | | tt slow | 83.5 dB (fitted gain 3.991) | extracted | A |
+| | | ss slow / ff slow | 67.30 / 64.72 dB | schematic, before the first-stage short | D |
+| interstage_gain | 3.85 to 4.02 | tt slow / tt fast | 3.9972 / 3.9964 | extracted | CI / A |
+| | | ss slow / ff slow | 3.9948 / 3.9954 | extracted | R |
+| residue_linearity | at most 0.5 mV | tt fast | 0.039 mV | extracted | A |
+| | | ss fast / ff fast | not read: those ramps had not finished when this table was written | extracted | R |
+| ota_phase_margin | at least 55 deg | tt, ss, ff, both ranges | 62.1 (ff slow) to 75.0 deg | extracted | E, F |
+| cm_phase_margin | at least 45 deg | tt, ss, ff, both ranges | 93.9 (ss fast) to 108.2 deg | extracted | E, F |
+| flash_threshold (5 samples, shared input) | at most 25 mV | tt, ss, ff, both ranges | 2.5 to 9.0 mV, worst at ff slow | schematic | C |
+| input_noise | at most 180 uV | tt fast / slow | 165.9 / 165.2 uV | extracted | F |
+| | | ss fast / slow | 158.1 / 157.5 uV | extracted | F |
+| | | ff fast / slow | 176.1 / 175.2 uV | extracted | F |
+| power_fast, power_slow | 6 mW, 2 mW | tt | 3.88 mW fast (CI), 1.06 mW slow (A) | extracted | CI, A |
+| startup | at most 20 mV | tt fast / ss fast / ff fast | 27.1 (missed) / 4.4 / 9.3 mV | extracted | G |
+| | | ss slow | 8.6 mV; the tt slow and ff slow runs stopped (pending) | extracted | G |
+| startup_differential (project row) | at most 20 mV | tt, ss, ff fast, ss slow | 0.007 to 0.13 mV; the tt slow and ff slow runs stopped (pending) | extracted | G |
+| device_stress (project row) | at most 1.5 V | tt / ss / ff fast | 1.241 / 1.249 / 1.372 V | extracted | CI |
+| stage_peak_residue (project row) | at most 500 mV | tt / ss / ff fast | 378.5 / 382.0 / 375.9 mV | extracted | CI |
+| ramp_peak_residue (project row) | at most 500 mV | tt slow / fast | 337.4 / 347.0 mV | extracted | CI / A |
+| code_margin (project row) | at least 0.2 ns | tt / ss / ff fast | 0.80 / 0.99 / 0.68 ns | extracted | CI |
+| ota_stage2_current (project row, 5 samples) | 0.3 to 0.7 | tt, ss, ff, both ranges | 0.396 to 0.535 | schematic OTA | F |
+| ota_offset (project row, 5 samples) | +-2 mV | tt, ss, ff, both ranges | -1.26 to 1.79 mV (ff fast) | schematic OTA | F |
+| mdac drc, lvs, pex | clean, match | | 169 devices and 63 ports match, 198,900 um2 | layout | E |
 
-Earlier whole-stage runs of the same benches, before the last OTA and bootstrap changes, gave at tt fast 66.5 dB with a fitted gain of 3.989, 2.30 mW, a worst device voltage of 1.487 V and no DAC switch on before DACEN (`signoff sim signoff/keivo.toml stage --corner tt --at fast_range=1`, run on the working tree between commits 46a9909 and 14ad1b4), and at ff fast 41.7 dB with a fitted gain of 3.86.
+Runs (all on 2026-12-20):
 
-Most whole-stage runs stop with "timestep too small" a few hundred picoseconds after a LATCH edge. Runs with ideal ladder resistors go through, so the rppd model is the suspect (design note on whole-stage runs stopping at LATCH), and it is the first thing to mend. The model, the GEC logic, the flow, the MDAC layout and the datasheet are not built yet.
+- A: `signoff sim signoff/keivo.toml stage ramp startup --corner tt`, on the tree after the transient work was merged: extracted core with an 8 um by 0.13 um first-stage short and 100 fF CMFB refresh capacitors.
+- C: `signoff sim signoff/keivo.toml thresholds --corner tt,ss,ff --samples 5`, with the released comparator.
+- D: `signoff sim signoff/keivo.toml stage --corner ss,ff`, schematic MDAC before the first-stage short.
+- E: `signoff run signoff/mdac.toml` on the released layout: SIGNOFF PASS.
+- F: `signoff sim signoff/keivo.toml noise loop otacm --corner tt,ss,ff` at commit 66c3ba7.
+- CI: the CI run of commit 33ad719 (`.ci/run` on a clean clone), stopped after 55 minutes, when the three fast-range stage runs and the slow tt ramp had finished; the released circuits equal those of that commit.
+- G: `signoff sim signoff/keivo.toml startup --corner tt,ss,ff` at commit 66c3ba7.
+- R: the ss and ff ramps of the CI run above, left to finish after the rest was stopped, and read with benches/ramp.py.
+
+The verdict of a whole `signoff run signoff/keivo.toml` on this release has not been read yet: the CI run above was stopped before its end. The rows of the model and the GEC logic stand in `signoff/pending`, so the verdict is SIGNOFF OPEN at best.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends in SIGNOFF OPEN, which is not a sign-off.
 
-`signoff/keivo.toml` (kind models) judges the transistor benches at tt, ss and ff in both ranges; it includes `signoff/keivo.limits.toml`, a locked copy of the specification's limits, and adds the project's own rows. `signoff/pending` lists every row not met yet with its best figure, and every part of the specification not built yet.
+- `signoff/keivo.toml` (kind models) judges the transistor benches at tt, ss and ff in both ranges. It includes `signoff/keivo.limits.toml`, a locked copy of the specification's limits, and adds the project's own rows and a planted circuit fault. The drawn MDAC core enters through its layout, so every bench simulates its extraction.
+- `signoff/mdac.toml` (kind analog) checks the drawn core alone: drc, lvs, pex, the locked row on its phase margin and a planted layout fault. It includes `signoff/mdac.limits.toml`, also a locked copy.
+- `signoff/pending` lists every row not met yet with its best figure, every part of the specification not built yet, and the bench and cover items still open.
 
-## Use
+## Set-up and use
+
+On a fresh Debian machine with the tools below, `sh setup.sh` installs what the build, the tests and the benches need (Debian's make and patch, and the Python packages of `requirements.txt`). `make test` is the test command. `.ci/run` calls both, builds everything, prints the pending list and signs off every configuration.
 
 | Target | What it does |
 |---|---|
+| `make build` | The dither bit file from `rtl/dither_lfsr.sv` under Icarus, and the MDAC core layout |
+| `make test` | pytest of the measurement code |
 | `make sim CORNER=tt RANGE=fast` | The whole stage in ngspice with a -1 dBFS sine; code, dither and residue of each conversion go to `build/sim/stage_tt_fast.csv` |
 | `make sim CORNER=ss VDD=1.08 TEMP=-40 RANGE=slow` | The same at another corner, supply and temperature |
-| `make test` | pytest of the measurement code |
+| `make layout drc lvs pex` | Draws the MDAC core into `build/layout/mdac.gds` and runs the checks of `signoff/mdac.toml` |
 | `make signoff` | `signoff run signoff/keivo.toml` |
+| `make crossed` | The short benches at crossed corners of process, supply, temperature and passives (`signoff/crossed/keivo-crossed.toml`), run outside CI and recorded in the design note on crossed corners |
 
-`make layout drc lvs pex`, `make gec` and `make datasheet` are not built yet (see `signoff/pending`).
+`make gec` and `make datasheet` are not built yet (see `signoff/pending`).
 
-The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (for the PN generator under `d_cosim`), Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`. `.ci/run` installs the Python packages and Debian's make and patch, builds the PN generator, runs `make test`, prints the pending list and signs off every configuration.
+The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic for the layout, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`.
+
+The dither bits of the transistor benches come from `rtl/dither_lfsr.sv` run in Icarus at build time and are driven into DITHER through a CMOS buffer. The LFSR does not act inside the ngspice run, because d_cosim advanced it again on every rejected time step. Every stage run checks its recorded bits against the LFSR's own sequence.
 
 ## Benches
 
-| Bench | What it runs | Figures | Runs in CI | Minutes a run in CI |
+| Bench | What it runs | Figures | Runs in CI | Minutes a run |
 |---|---|---|---|---|
-| stage | Whole stage, two overrange cycles, then a 64-sample -1 dBFS coherent sine (bin 29); PN dither from `rtl/dither_lfsr.sv` under Icarus through `d_cosim` and a CMOS driver | stage.sndr_db (rebuild fitted with the gain), stage.gain_fit, stage.power_mw, stage.stress_v, stage.dac_early | 3 corners x 2 ranges | up to 44 (mean 20, most stopped early) |
-| ramp | Whole stage, dither off, 128-sample ramp fast, 64 slow | ramp.gain, ramp.line_error_mv | 3 x 2 | up to 22 (most stopped early) |
-| thresholds | Eight comparators with their own inputs on one ladder, successive approximation in one ngspice session | thresholds.error_mv and each threshold | 3 x 2 x 5 samples | 2.2 (3.1 at most) |
-| loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db | 3 x 2 | 0.3 |
-| noise | MDAC in PH2, .noise plus the sampled kT/C terms of the plan's noise table | noise.input_uv and each term | 3 x 2 at 105 C | 0.4 |
-| startup | Whole stage, VDD ramped from zero in 100 ns, clock running | startup.cm_error_mv | 3 x 2 | up to 17.5 |
-| otacm | OTA and bias with mismatch | otacm.stage2_ratio, otacm.offset_mv | 3 x 2 x 5 samples | under 0.1 |
+| stage | Whole stage, two overrange cycles, then a 64-sample -1 dBFS coherent sine (bin 29), PN dither from the LFSR through a CMOS buffer | stage.sndr_db (rebuild fitted with the gain, clipped at +-0.5 V), stage.gain_fit, stage.power_mw, stage.stress_v, stage.peak_residue_mv, stage.code_margin_ns | 3 corners x 2 ranges | 22 to 36 |
+| ramp | MDAC core with its bootstraps, phase generator and bias, codes from bench drivers with thresholds 25 mV off in turn, comparator loads on GATEP, GATEN and LATCH, dither off; 128 samples fast, 64 slow | ramp.gain, ramp.line_error_mv, ramp.peak_residue_mv | 3 x 2 | 19 to 30 |
+| thresholds | Eight comparators on one ladder, successive approximation in one ngspice session, then a pass with one shared input | thresholds.error_mv (shared input), error_own_mv, kick_mv | 3 x 2 x 5 samples | 3.5 to 6 |
+| loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db | 3 x 2 | under 1 |
+| noise | MDAC in PH2, .noise plus the sampled kT/C terms | noise.input_uv and each term | 3 x 2 at 105 C | under 1 |
+| startup | Whole stage, VDD and the references ramped from zero in 100 ns through 1 ohm, clock running, mid-scale input | startup.cm_error_mv, startup.diff_error_mv | 3 x 2 | 10 to 20 |
+| otacm | OTA and bias with mismatch, common-mode feedback closed at DC | otacm.stage2_ratio, otacm.offset_mv | 3 x 2 x 5 samples | under 0.1 |
 
-The CI run of commit 06f42b1 took 3824 s (64 minutes) on 8 cores, with most whole-stage runs stopping early and other simulations sharing the machine; it ran the otacm rows at tt only, and they now run at every corner. A 64-sample stage run that goes through takes about 24 minutes and a 128-sample ramp about twice that, so CI will take over an hour once the runs stop failing; the 45-minute aim is not met (design review P1).
+Every transient deck runs trapezoidal integration at reltol 5e-4 with KLU and forces a time point every 100 ps around each LATCH edge (design note on the LATCH time step). The minutes are wall times of single runs with the other cores busy, from the runs named in the results. The CI wall time of this release was not measured, since its clean-clone run was stopped early. From these minutes a whole CI run takes about 90 to 100 minutes on 8 cores, over the 30-minute aim (listed in `signoff/pending`).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | One block a file: bootstrap, comparator, ladder, flash (parent), mdac with ota and cmfb, bias, phases, stage (parent) |
-| benches/ | ngspice decks and the Python measurement scripts that they call |
+| cells/ | One block a file: bootstrap, comparator, ladder, flash (parent), mdac (drawn core) with ota and cmfb, mdacdrive, bias, phases, stage (parent) |
+| layout/ | Magic Tcl that draws mdac from the kit's generators, the EXTBlock step for the rppd and the picture script |
+| benches/ | ngspice decks, the bench drivers and breakpoint source, the dither bit generator, and the Python measurement scripts |
 | rtl/ | PN generator of the dither |
-| signoff/ | Configuration, locked limits, pending list |
-| tests/ | pytest of the measurement code, cases/ and fixtures/ |
-| doc/ | Design review table and design notes |
+| signoff/ | Configurations, locked limits, pending list, and the crossed-corner configuration run outside CI |
+| tests/ | pytest of the measurement code, cases/, fixtures/ and the planted faults in faults/ |
+| doc/ | Design review table, plan changes, design notes and the layout picture |

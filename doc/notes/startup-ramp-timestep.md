@@ -1,4 +1,4 @@
-# Start-up runs stopped during the supply ramp
+# Start-up runs stopped during the supply ramp (open)
 
 ## What failed
 
@@ -24,6 +24,10 @@ Scratch copies of the crossed run, cut at 400 ns, each with another supply resis
 
 Small steps alone do not cure it, which fits a singular matrix rather than an oversized step.
 
-## Fix
+## Attempt
 
 The start-up deck sets rshunt = 1e12, 1 Tohm from every node to ground. That is 1 pA at 1 V, far below any current that the start-up figures depend on. Only the two runs that had stopped were repeated with it, both cut at 400 ns, so the count is small. The CI runs of the start-up bench at every corner are the wider check.
+
+## Not cured
+
+`signoff sim signoff/keivo.toml startup --corner tt,ss,ff` with rshunt set (commit 66c3ba7, extracted core) stopped at tt in the slow range at 53 ns, in the supply ramp, and at ff in the slow range at 1.1 us, at a rising CLK edge outside the LATCH breakpoint window. ss in the slow range went through with 8.6 mV. So rshunt is not the cure, and the ramp stop is not yet explained beyond the singular-matrix warnings. The next step is to read the iterates of the tt slow stop with `set ngdebug` and count passes over ten independent runs for each candidate. The start-up rows stand in signoff/pending until then.
