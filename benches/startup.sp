@@ -54,9 +54,10 @@ rln OUTN LN 100
 xcln LN 0 cap_cmim w=16.28u l=16.28u
 
 * KLU is set here, not for the whole project, because it breaks .noise.
-* While VDD is still below the thresholds both devices of some inverters are off, and at
-* -40 C their nodes have no conductance left, so the matrix goes singular (phase generator
-* delay node) and the step collapses. 1 Tohm from every node to ground keeps them defined.
+* While VDD is still below the thresholds both devices of some inverters are off, and the
+* matrix goes singular at the phase generator's delay node. 1 Tohm from every node to
+* ground gives those nodes a conductance; it did not stop every such run (design note on
+* start-up runs stopped during the supply ramp).
 .option method=trap reltol=5e-4 klu rshunt=1e12
 .tran {tclk/200} {tstop} 0 {tclk/50}
 .save v(lp) v(ln) v(xdut.ph2) v(vdd)
