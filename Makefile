@@ -17,7 +17,7 @@ SIM_AT := --at fast_range=$(FAST_RANGE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP
 
 all: build
 
-build: build/dither/dither.spice build/layout/mdac.gds
+build: build/dither/dither.spice build/layout/mdac.gds build/extracted/mdac-merged.spice
 
 # DITHER SEQUENCE
 # The benches take the LFSR's bits from an Icarus run made beforehand, so that no
@@ -55,6 +55,14 @@ build/layout/mdac.gds: layout/mdac.tcl layout/draw.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac.tcl > build/layout/magic.log 2>&1
 	@test -f $@ || { tail -5 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic writes every finger as a device of its own; the benches simulate the same
+# extraction with parallel fingers merged, which signoff matches against the schematic.
+build/extracted/mdac.spice: build/layout/mdac.gds signoff/mdac.toml
+	signoff extract signoff/mdac.toml mdac
+
+build/extracted/mdac-merged.spice: build/extracted/mdac.spice layout/merge.py
+	$(PYTHON) layout/merge.py $< $@
 
 doc/mdac-layout.png: build/layout/mdac.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 700
