@@ -16,13 +16,13 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 IDEAL_MV = np.array([-437.5, -312.5, -187.5, -62.5, 62.5, 187.5, 312.5, 437.5])
 TAPS = [("T7N", "T7P"), ("T5N", "T5P"), ("T3N", "T3P"), ("T1N", "T1P"),
         ("T1P", "T1N"), ("T3P", "T3N"), ("T5P", "T5N"), ("T7P", "T7N")]
-WINDOW_MV = 256.0
-STEPS = 10
+WINDOW_MV = 128.0
+STEPS = 8
 CYCLES = 2
 SETTLE = 5e-9
 MAX_STEP = 1e-9
 SHARED_WINDOW_MV = 4.0
-SHARED_STEPS = 4
+SHARED_STEPS = 3
 SHARED_TRIES = 3
 SHARED_CYCLES = len(IDEAL_MV) + 1
 TICK = 50e-12

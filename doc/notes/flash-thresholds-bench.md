@@ -1,8 +1,8 @@
 # Flash thresholds testbench
 
-The testbench places eight comparators, each with its own differential input, on one ladder, with the bias cell fed 10 uA into IREF. All eight thresholds are found together by bisection. Every step sets the eight inputs with alterparam, resets the circuit and runs two clock cycles, and the decision is read from OUT 5 ns after the second LATCH. Ten steps over a 512 mV window around each ideal threshold leave a 0.5 mV bin, and its middle is the threshold with its own input. One mismatch sample is kept for the whole search, because ngspice draws the same mismatch again after reset with the same seed.
+The testbench places eight comparators, each with its own differential input, on one ladder, with the bias cell fed 10 uA into IREF. All eight thresholds are found together by bisection. Every step sets the eight inputs with alterparam, resets the circuit and runs two clock cycles, and the decision is read from OUT 5 ns after the second LATCH. Eight steps over a 256 mV window around each ideal threshold leave a 1 mV bin, and its middle is the threshold with its own input. A threshold more than 127 mV off would end at the window's edge, far past the 25 mV of the row. One mismatch sample is kept for the whole search, because ngspice draws the same mismatch again after reset with the same seed.
 
-With its own input at its own threshold, no comparator's bottom plates move when they leave the input for the taps in PH2, so the taps take almost no charge. In the stage all eight share one input, and at any input seven of them pull on their taps with bottom-plate steps of up to 437 mV a side. A second pass therefore searches every threshold again with one shared input. The own-input sources are opened (200 ohm to 1 Gohm) and every comparator is tied through 1 ohm to a single source of 25 ohm per side. Each transient runs nine cycles, the input stepping during PH2 to a new value each cycle, and comparator m is read in cycle m + 1 (cycle 0 repeats the first value). Four steps over the own-input threshold +-4 mV leave a 0.5 mV bin. A threshold that ends in an outer bin may lie outside the window, so the script stops there instead of printing a figure.
+With its own input at its own threshold, no comparator's bottom plates move when they leave the input for the taps in PH2, so the taps take almost no charge. In the stage all eight share one input, and at any input seven of them pull on their taps with bottom-plate steps of up to 437 mV a side. A second pass therefore searches every threshold again with one shared input. The own-input sources are opened (200 ohm to 1 Gohm) and every comparator is tied through 1 ohm to a single source of 25 ohm per side. Each transient runs nine cycles, the input stepping during PH2 to a new value each cycle, and comparator m is read in cycle m + 1 (cycle 0 repeats the first value). Three steps over the own-input threshold +-4 mV leave a 1 mV bin. A threshold that ends in an outer bin may lie outside the window, so the script stops there instead of printing a figure.
 
 The search runs in one ngspice process through its shared library. The script stops with a non-zero exit when ngspice prints an error, when a transient ends early, or when an output lies between 30% and 70% of the supply.
 
@@ -49,3 +49,7 @@ The shift of each threshold from its own input to the shared input, worst over t
 
 The shift is largest at ss in the fast range. The slow range, which leaves 12 ns from PH2 to LATCH against 3 ns, shows smaller shifts at every corner. A shift can move a threshold toward or away from its ideal value, so the worst error with the shared input is sometimes lower than with its own input.
 - The ngspice shared library does not read the start-up file named by SPICE_USERINIT_DIR, so the script runs that file's lines itself (the OSDI models among them) before it loads the deck.
+
+## Run time
+
+The shared-input pass costs nine cycles a step and was about two thirds of a run. At tt fast one sample took 223 s with ten search steps and four shared steps (`signoff sim signoff/keivo.toml thresholds --corner tt --at fast_range=1`, sample 1, with other runs on the machine). We cut the search to eight steps over +-128 mV and the shared pass to three steps, so both end in 1 mV bins, which reads the row to +-0.5 mV against its 25 mV limit and takes 39 cycles a sample instead of 51. The same sample then took 163 s and gave 4.0 mV (shared input), 4.5 mV (own input) and a 0.5 mV kick, against 4.5, 4.25 and 0.75 mV at the finer bins, which agree within the bins.
