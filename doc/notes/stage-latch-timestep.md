@@ -1,6 +1,6 @@
 # Whole-stage transients stopped at LATCH (fixed)
 
-The stage and core benches run the trapezoidal method with reltol 5e-4 and KLU, a maximum step of tclk/50, and forced breakpoints every 100 ps around each LATCH and DACEN edge. The breakpoints come from benches/latch_breakpoints.spice, which every whole-stage and core transient includes. KLU is set in the decks themselves, because it breaks .noise, which shares the project's [spice] options.
+The stage and core benches run the trapezoidal method with reltol 5e-4 and KLU, a maximum step of tclk/50, and forced breakpoints every 200 ps around each LATCH and DACEN edge (100 ps until the spacing count below). The breakpoints come from benches/latch_breakpoints.spice, which every whole-stage and core transient includes. KLU is set in the decks themselves, because it breaks .noise, which shares the project's [spice] options.
 
 ## What failed
 
@@ -67,3 +67,21 @@ Each was a `signoff sim signoff/keivo.toml BENCH --corner tt --at fast_range=N` 
 ## Options that take effect
 
 signoff puts the project's [spice] options (gear, reltol 1e-3) into an .option line ahead of the deck, and the deck's own .option line comes later. The later line wins: the option listing that the stage and ramp decks print after the run shows the trapezoidal method, reltol 5e-4 and KLU, and the log reports KLU as the solver. The other benches keep the project's options.
+
+## Breakpoint spacing
+
+After each breakpoint ngspice restarts with a step of a tenth of the spacing and doubles it, so a 100 ps spacing put about 4.8 accepted points in every 100 ps of the window. In a 12-cycle stage run at tt fast, 406 of the 608 points of a cycle lay in the 8.5 ns window. We doubled the spacing to 200 ps over the same windows (2.6 to 11 ns fast, 9 to 24 ns slow) and counted the slow range at tt again, on the drawn core with its fingers merged (design note on the extracted core's fingers). Each run is 20 cycles with the REFP source resistance stepped by 1 milliohm.
+
+| Spacing | Runs | Stopped | Codes against the 100 ps run | Largest residue difference after the overrange cycles | Wall time a run |
+|---|---|---|---|---|---|
+| 100 ps | 1 | 0 | | | 614 s |
+| 200 ps | 10 | 0 | equal in all 20 conversions of every run | 3.1 to 4.9 uV | 428 to 498 s |
+
+The fast range at tt, five runs of 20 cycles the same way:
+
+| Spacing | Runs | Stopped | Codes against the 100 ps run | Largest residue difference after the overrange cycles | Wall time a run |
+|---|---|---|---|---|---|
+| 100 ps | 1 | 0 | | | 422 s |
+| 200 ps | 5 | 0 | equal in all 20 conversions of every run | 0.8 to 1.2 uV | 367 to 405 s |
+
+The wall times are with six to eight other runs on the machine. The residue differences include the step of the REFP resistance itself, and they are a hundredth of the 0.5 mV linearity limit.

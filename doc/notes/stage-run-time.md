@@ -11,4 +11,4 @@ A whole-stage transient costs 12 ms a Newton iteration with about 740 PSP transi
 
 XSPICE devices cut trtol to 1 unless xtrtol is set, which tripled the points. The benches now hold no XSPICE device, since the dither bits come from an Icarus run made before the bench.
 
-The benches now run trap with reltol 5e-4 and KLU, with breakpoints every 100 ps around each LATCH edge (see the note on whole-stage transients stopping at LATCH). At tt a fast cycle of the whole stage has about 600 accepted points and costs about 19 s of CPU, and a slow cycle about 930 points and 32 s.
+The benches run trap with reltol 5e-4 and KLU, with breakpoints around each LATCH edge (see the note on whole-stage transients stopping at LATCH). With breakpoints every 100 ps and the drawn core finger by finger, a fast cycle of the whole stage at tt had about 600 accepted points and cost about 26 s of CPU, and a slow cycle about 930 points and 32 s. Merging the core's parallel fingers took a third of the MOS instances out of the stage, and a 200 ps spacing took about a quarter of the time out of a slow cycle (design notes on the extracted core's fingers and on the LATCH time step).
