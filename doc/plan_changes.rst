@@ -143,3 +143,28 @@ Benches and CI time
   through a CMOS buffer, instead of d_cosim inside the run.
 * The thresholds bench forces time points every 50 ps around LATCH and adds a
   shared-input pass, which triples its run time to 3.5 to 6 minutes.
+
+Changes of the run-time and start-up cut
+========================================
+
+This cut brought the CI run of the drawn release (108 minutes on 8 cores) down
+toward the 60 minutes that the corners need, centred the residue common mode and
+made the start-up runs go through. Figures are from the runs named in the README
+and the design notes.
+
+Benches and CI time
+-------------------
+
+* The benches simulate the drawn core with its parallel fingers merged into one
+  instance of m single fingers (layout/merge.py on Magic's extraction). This is
+  the same circuit, a third fewer MOS instances in the stage. Folding the
+  fingers into ng is not the same circuit in the kit's PSP model, which gives a
+  device of ng fingers about a sixth less gate and drain capacitance.
+  signoff/mdac.toml still simulates Magic's netlist as it comes.
+* LATCH time points are forced every 200 ps instead of 100 ps, over the same
+  windows, which takes about a quarter of the time out of a slow cycle.
+* The thresholds bench searches in 1 mV bins, eight steps over +-128 mV and
+  three shared-input steps over +-4 mV, instead of 0.5 mV bins in ten and four
+  steps.
+* CI runs the drawn block's configuration on one core beside the stage
+  configuration.
