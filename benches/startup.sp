@@ -43,6 +43,22 @@ rfastdown FAST 0 {fast_range > 0.5 ? 1g : 1k}
 rdith DITHER 0 1k
 rden DITHER_EN 0 1k
 
+* RAMP TIME POINTS
+* The SR latches of the comparators and the non-overlap latch power up balanced and regenerate
+* while VDD passes about 0.3 to 0.9 V. A trapezoidal step that spans that regeneration sends
+* the Newton iterates to NaN, so corners every 300 ps from 10 to 120 ns keep the steps short.
+vramp_points RAMP_POINTS 0 pulse(0 1m {0.1*tramp} 300p 300p 300p 900p {ceil(1.1*tramp/900p)})
+rramp_points RAMP_POINTS 0 1k
+
+* CLOCK EDGE TIME POINTS
+* The pulse source loses the end of some rising edges to rounding (the one at 1.1 us in the
+* slow range), and the step then spans the whole edge. Corners every 100 ps around each
+* rising edge bound that step.
+vclock_points CLOCK_POINTS 0 pwl(0 0 {tclk/2-500p} 0 {tclk/2-400p} 1m {tclk/2-300p} 0
++ {tclk/2-200p} 1m {tclk/2-100p} 0 {tclk/2} 1m {tclk/2+100p} 0 {tclk/2+200p} 1m
++ {tclk/2+300p} 0 {tclk/2+400p} 1m {tclk/2+500p} 0 {tclk} 0) r=0
+rclock_points CLOCK_POINTS 0 1k
+
 * STAGE
 xdut INP INN CLK FAST DITHER DITHER_EN REFP REFN VCM VCMI IREF OUTP OUTN
 + D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 stage
@@ -54,11 +70,7 @@ rln OUTN LN 100
 xcln LN 0 cap_cmim w=16.28u l=16.28u
 
 * KLU is set here, not for the whole project, because it breaks .noise.
-* While VDD is still below the thresholds both devices of some inverters are off, and the
-* matrix goes singular at the phase generator's delay node. 1 Tohm from every node to
-* ground gives those nodes a conductance; it did not stop every such run (design note on
-* start-up runs stopped during the supply ramp).
-.option method=trap reltol=5e-4 klu rshunt=1e12
+.option method=trap reltol=5e-4 klu
 .tran {tclk/200} {tstop} 0 {tclk/50}
 .save v(lp) v(ln) v(xdut.ph2) v(vdd)
 

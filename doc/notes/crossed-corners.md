@@ -46,12 +46,15 @@ The offset of the nominal sample is the systematic one and is below 1e-8 mV ever
 
 ## Start-up at the crossings
 
-The start-up bench was added to the crossed configuration later and run in the slow range only (`signoff sim signoff/crossed/keivo-crossed.toml startup --at fast_range=0`, extracted core, before rshunt was set in the start-up deck):
+The start-up bench runs both ranges at the crossings with the forced time points of the note on start-up runs stopped in the supply ramp and at a clock edge (`signoff sim signoff/crossed/keivo-crossed.toml startup --out build/sim/su_crossed -j 3`, extracted MDAC core). Every run went through.
 
-| Crossing | Output common-mode error | Differential error | Limit | Met |
-|---|---|---|---|---|
-| a: ff, 1.08 V, 105 C, bcs | 16.0 mV | 0.07 mV | 20 mV | yes |
-| b: ss, 1.08 V, -40 C, bcs | run stopped at 81 ns in the supply ramp | | 20 mV | not measured |
-| c: ff, 1.32 V, 105 C, wcs | 21.1 mV | 0.05 mV | 20 mV | no |
+| Crossing | Range | Output common-mode error | Differential error | Limit | Met |
+|---|---|---|---|---|---|
+| a: ff, 1.08 V, 105 C, bcs | fast | 4.5 mV | 0.09 mV | 20 mV | yes |
+| a: ff, 1.08 V, 105 C, bcs | slow | 16.0 mV | 0.07 mV | 20 mV | yes |
+| b: ss, 1.08 V, -40 C, bcs | fast | 7.4 mV | 0.08 mV | 20 mV | yes |
+| b: ss, 1.08 V, -40 C, bcs | slow | 10.6 mV | 0.02 mV | 20 mV | yes |
+| c: ff, 1.32 V, 105 C, wcs | fast | 6.5 mV | 0.11 mV | 20 mV | yes |
+| c: ff, 1.32 V, 105 C, wcs | slow | 21.1 mV | 0.05 mV | 20 mV | no |
 
-Crossing b is the start-up stop described in the note on start-up runs stopped during the supply ramp. Crossing c misses the row by 1.1 mV; the common-mode shift that the drawn CMFB picks up from clock wiring grows with the wcs capacitance and the 1.32 V clock swing. The fast range was not run at the crossings.
+Crossing b had stopped at 81 ns in the supply ramp in an earlier run without the time points. Crossing c misses the row by 1.1 mV in the slow range; the common-mode shift that the drawn CMFB picks up from clock wiring grows with the wcs capacitance and the 1.32 V clock swing.
