@@ -168,3 +168,28 @@ Benches and CI time
   steps.
 * CI runs the drawn block's configuration on one core beside the stage
   configuration.
+
+Bias and CMFB (Blocks: bias, cmfb)
+----------------------------------
+
+* BCM comes from a copy of half the OTA in the bias cell, at the OTA's finger
+  sizes and densities: three tail fingers and two source fingers less four sink
+  fingers, an input-pair copy on VCMI, one common-mode sink stack, one
+  second-stage finger and four load fingers. A differential pair holds the load
+  copy's drain at VCM and drives BCM through a diode. The plan had one load
+  finger as a diode on a share of IREF, which missed the second-stage current by
+  -5 to +14% over corners and left -21 to +13 mV at the output. The bias cell
+  gained the ports VCM and VCMI and draws about 180 uA more in the fast range
+  and 47 uA more in the slow range.
+* In the drawn core the CMFB nets and the four refresh plates take the tracks
+  next to the devices, then a VSS shield between two empty tracks, then the
+  other nets. Each top plate now has 0.7 to 1.0 fF to each clock instead of 2 to
+  4 fF. The core is about 201,000 um2.
+
+Start-up (Benches and CI time)
+------------------------------
+
+* The start-up deck forces time points every 300 ps from 10 to 120 ns, where
+  the comparators' SR latches and the non-overlap latch leave their balanced
+  power-up state, and every 100 ps around each rising CLK edge, whose end
+  ngspice's pulse source can drop. It no longer sets rshunt.
