@@ -448,3 +448,81 @@ hand.
      - The ota_offset row stays at +-2 mV; the worst of its 30 draws is
        1.79 mV at ff fast, and the range budget keeps 4.2 mV spare at 2 mV.
      - ota_offset.
+
+Review of the run-time and start-up cut
+---------------------------------------
+
+The changes of this cut (the last section of the plan changes note) were given,
+with the specification and the plan, to a reviewer who had no part in them and
+worked by hand, without simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - G1
+     - The kit draws length and width mismatch once an instance, not divided
+       by m, so a merged group of ten fingers of the OTA pair takes a 0.8%
+       length error where Magic's ten fingers average to 0.25%. A mismatch run
+       on the merged core would overstate the offset about threefold.
+     - cover gap
+     - No bench samples mismatch on the drawn core: the OTA rows with
+       mismatch run the schematic OTA, and the thresholds bench has no MDAC.
+       layout/merge.py now says that the merged netlist is the same circuit
+       without mismatch only, and refuses fingers with zero junction area,
+       for which the kit would compute its own.
+     - tests/test_merge.py; loop at tt on both netlists (design note on the
+       extracted core's fingers).
+   * - G2
+     - The BCM replica is a feedback loop, and the refresh capacitors on BCM
+       in PH1 move its second pole. Uncompensated, with 40 fF at the load
+       copy's drain, the reviewer's sizes give 27 deg in PH1.
+     - cover gap
+     - The load copy's drain carries 2 pF as the dominant pole. AC loop-gain
+       runs of the bias cell at tt, ss, ff and ff 1.08 V in both ranges gave
+       73 to 76 deg with 0.5 pF on BCM and 56 to 58 deg with 1.35 pF (design
+       note on the output common mode). These are scratch runs, not a CI
+       bench.
+     - Listed in signoff/pending (replica-loop); startup at every corner shows
+       the settled common mode.
+   * - G3
+     - The replica's error pair has its gates at VCM = 0.55 V. At ss, 1.08 V,
+       -40 C a pair in moderate inversion would push its tail into triode,
+       BCM would stop high and the output common mode about 59 mV low.
+     - degrades margin
+     - The pair is an NMOS pair of 8 um by 1 um on a BN tail. The replica
+       error on the otacm operating point was -2.1 to -0.6 mV over nine supply
+       and temperature points in both ranges, ss at 1.08 V and -40 C
+       included.
+     - startup at ss in both ranges; the crossed start-up runs.
+   * - G4
+     - The replica's mismatch reaches the output common mode one for one; a
+       rough 3 sigma is 12 to 18 mV, the size of the systematic error that the
+       replica removed.
+     - cover gap
+     - With 30 mismatch seeds at tt on the otacm deck the output common-mode
+       error went from a mean of -12.1 mV and a sigma of 6.1 mV to -0.1 mV and
+       5.9 mV in the fast range, so the spread was there before the replica
+       and the mean is now centred. No row judges it with mismatch.
+     - otacm prints out_cm_error_mv for every sample; listed in
+       signoff/pending (output-cm-mismatch).
+   * - G5
+     - The cuts named in the plan give 456 to 500 CPU minutes, 57 to 62
+       minutes on 8 cores, not clearly under 60.
+     - costs CI time
+     - The CI wall time of this release is measured and recorded in the
+       README with each bench's minutes.
+     - CI wall time in the README.
+
+The reviewer found no fault in the power with the replica (about 4.1 mW fast
+and 1.15 mW slow), the replica's start-up from BCM at either rail, the merged
+fingers without mismatch (operating point, AC and noise), the 1 mV threshold
+bins, the shield's clock coupling (about 6.6 mV for the worst uncancelled
+1 fF) or the removal of rshunt. It did not check the 200 ps LATCH spacing at ff
+and ss against a tight reference, the start-up time-point window against every
+corner, or falling CLK edges, which the start-up deck does not force.

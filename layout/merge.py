@@ -11,6 +11,11 @@ The fingers are not folded into ng, because the PSP model gives a device of ng
 fingers about a sixth less gate and drain capacitance than the same fingers as
 single devices. Devices with every terminal on one net and capacitors with both
 plates on one net are dropped. Every other line passes through unchanged.
+
+The kit draws length and width mismatch once an instance, so a merged group takes
+one such draw where Magic's fingers take one each. The merged netlist is the same
+circuit without mismatch, and no bench samples mismatch on the drawn core. A finger
+with zero junction area is refused, because the kit would compute its own.
 """
 
 import re
@@ -67,6 +72,8 @@ def merge(text):
             for key in ("w", "l", *SUMMED):
                 if key not in params:
                     raise MergeError(f"{mos.group('name')} has no {key}")
+            if number(params["ad"]) <= 0 or number(params["as"]) <= 0:
+                raise MergeError(f"{mos.group('name')} has no junction area")
             nets = {mos.group(key) for key in ("d", "g", "s", "b")}
             if len(nets) == 1:
                 counts["dropped"] += 1

@@ -54,3 +54,8 @@ def test_garbled_input_fails():
         merge(".subckt a A B C D\nX0 A B C D sg13_lv_nmos w=1u l=0.13u ad=1p as=1p pd=4u ps=x\n.ends\n")
     with pytest.raises(MergeError):
         merge(".subckt a A B C D\nX0 A B C D sg13_lv_nmos w=1u l=0.13u ad=1p as=1p pd=4u ps=4u m=2\n.ends\n")
+
+
+def test_finger_without_junction_area_fails():
+    with pytest.raises(MergeError):
+        merge(".subckt a A B C D\nX0 A B C D sg13_lv_nmos w=1u l=0.13u ad=0 as=1p pd=4u ps=4u\n.ends\n")
