@@ -43,7 +43,7 @@ vdither DITHER 0 0
 vdithen DITHER_EN 0 0
 
 * BIAS, MDAC AND ITS DRIVERS
-xbias IREF FAST BP BPC BNC BN BCM BIASP VDD 0 bias
+xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BIASP VDD 0 bias
 xdut INP INN GATEP GATEN OUTP OUTN FBP FBN CMO CMI PH1 PH1B PH1E PH2 PH2B
 + REFP_GATE_P0 REFP_GATE_P1 REFP_GATE_P2 REFP_GATE_P3 REFP_GATE_P4 REFP_GATE_P5 REFP_GATE_P6 REFP_GATE_P7 REFN_GATE_P0 REFN_GATE_P1 REFN_GATE_P2 REFN_GATE_P3 REFN_GATE_P4 REFN_GATE_P5 REFN_GATE_P6 REFN_GATE_P7
 + REFP_GATE_N0 REFP_GATE_N1 REFP_GATE_N2 REFP_GATE_N3 REFP_GATE_N4 REFP_GATE_N5 REFP_GATE_N6 REFP_GATE_N7 REFN_GATE_N0 REFN_GATE_N1 REFN_GATE_N2 REFN_GATE_N3 REFN_GATE_N4 REFN_GATE_N5 REFN_GATE_N6 REFN_GATE_N7

@@ -215,7 +215,9 @@ proc row_stubs {placed} {
 }
 
 # Summing nodes take the track next to the devices, with VSS beside them as a shield.
-# Quiet nets take the far tracks, two empty tracks away from the rest.
+# Quiet nets come next, then a VSS shield between two empty tracks, then the rest. With
+# the quiet tracks near the devices, a CMFB switch's drain stub no longer runs beside
+# its own gate stub up to the far side of the channel.
 proc channel_nets {side stubs} {
     set nets {}
     foreach stub $stubs {
@@ -231,17 +233,24 @@ proc channel_nets {side stubs} {
         if {$net in $first} continue
         if {$net in $draw::quiet} {lappend quiet $net} else {lappend rest $net}
     }
-    if {[llength $quiet] && [llength $rest]} {set quiet [concat - - $quiet]}
-    return [concat $first $rest $quiet]
+    if {[llength $quiet] && [llength $rest]} {lappend quiet - =VSS -}
+    return [concat $first $quiet $rest]
 }
 
 proc channel {side edge} {
     set nets [channel_nets $side $draw::stubs]
     set sign [expr {$side eq "top" ? 1 : -1}]
     set index 0
+    set quiet_xs {}
     foreach net $nets {
         set yt [expr {$edge + $sign * (1.0 + $index * $draw::pitch)}]
         if {$net eq "-"} {
+            incr index
+            continue
+        }
+        # The shield spans the quiet tracks and runs on to the last quiet trunk.
+        if {$net eq "=VSS"} {
+            lappend draw::tracks [list VSS $yt [tcl::mathfunc::min {*}$quiet_xs] [tcl::mathfunc::max {*}$quiet_xs] shield]
             incr index
             continue
         }
@@ -256,6 +265,7 @@ proc channel {side edge} {
             via $level $xs_stub $yt
         }
         lappend draw::tracks [list $net $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        if {$net in $draw::quiet} {lappend quiet_xs {*}$xs}
         incr index
     }
     return [expr {$edge + $sign * (1.4 + [llength $nets] * $draw::pitch)}]
@@ -288,8 +298,13 @@ proc trunks {ports first left} {
         if {$net in $draw::quiet} {set x [expr {$x + $draw::quiet_space}]}
     }
 
+    set quiet_end 0
+    dict for {net xt} $xtrunk {
+        if {$net in $draw::quiet} {set quiet_end [expr {max($quiet_end, $xt)}]}
+    }
     foreach track $draw::tracks {
-        lassign $track net yt xmin xmax
+        lassign $track net yt xmin xmax kind
+        if {$kind eq "shield"} {set xmax [expr {$quiet_end + 1.0}]}
         if {[dict exists $xtrunk $net]} {
             set xt [dict get $xtrunk $net]
             set xmin [expr {min($xmin, $xt)}]

@@ -5,9 +5,10 @@ load mdac
 source [file join [file dirname [info script]] draw.tcl]
 
 # QUIET NETS
-# The passive CMFB sets the output common mode by charge balance on 100 fF refresh
-# capacitors, so a few fF from a clock line to a refresh plate shifts it by tens of mV.
-# These nets take the far tracks of each channel and keep 4 um from other trunks.
+# The passive CMFB sets the output common mode by charge balance on 200 fF refresh
+# capacitors, and each fF from a clock line to a refresh top plate moved it by about 1.3 mV.
+# These nets take the tracks next to the devices behind a VSS shield, and keep 4 um from
+# other trunks.
 set draw::quiet {CMO CMI BCM VCM xcmfb_rtp xcmfb_rbp xcmfb_rtn xcmfb_rbn}
 
 set ports {INP INN GATEP GATEN OUTP OUTN FBP FBN CMO CMI PH1 PH1B PH1E PH2 PH2B

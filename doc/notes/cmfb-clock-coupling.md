@@ -31,3 +31,5 @@ The drawn core grew from 160,400 um2 to 198,200 um2 with the spacing and the lar
 ## Left open
 
 About 10 fF of clock coupling per plate remains, from the switch devices and the stubs near them. A layout that keeps the CMFB switches and capacitors in a block of their own, next to their trunks, would remove most of it. The replica offset could be trimmed in the bias generator. Both would give the start-up row more than its present few mV of margin at tt fast.
+
+The quiet tracks have since moved next to the devices behind a VSS shield, which leaves 0.7 to 1.0 fF to each clock on each top plate, and BCM now comes from a replica of half the OTA. Both are described, with their runs, in the note on the output common mode at every corner.
