@@ -93,6 +93,19 @@ Start-up row after both changes (`signoff sim signoff/keivo.toml startup --corne
 
 Every run went through, tt and ff in the slow range included, which had stopped in the supply ramp and at a CLK edge before. That is one run each and says nothing yet about their stop rate. In the slow range the common mode settles within 2 mV of its final value by about 1.3 us (ff starts from +116 mV at the second conversion).
 
+Crossed corners after both changes (`signoff sim signoff/crossed/keivo-crossed.toml startup --out build/sim/cm_crossed -j 2`, extracted core):
+
+| Corner | Range | Common mode - VCM, signed | diff_error_mv |
+|---|---|---|---|
+| ff, 1.08 V, 105 C, bcs | fast | -5.97 mV | 0.107 |
+| ff, 1.08 V, 105 C, bcs | slow | -1.79 mV | 0.063 |
+| ss, 1.08 V, -40 C, bcs | fast | -1.44 mV | 0.069 |
+| ss, 1.08 V, -40 C, bcs | slow | stopped at 83 ns, timestep too small at node vdd, in the supply ramp | |
+| ff, 1.32 V, 105 C, wcs | fast | -6.49 mV | 0.123 |
+| ff, 1.32 V, 105 C, wcs | slow | stopped at 1.51 us, timestep too small at node vdd | |
+
+The ss stop is of the kind described in the note on start-up runs stopped during the supply ramp. The ff stop came later, as the ff slow run of the main configuration did before these changes (at 1.1 us, at a CLK edge). Neither is a common-mode result.
+
 The shortened deck splits the two that are left at tt and ff, fast range:
 
 | Corner, core | Common mode - VCM | CMI - BCM | Charge error |
@@ -100,6 +113,7 @@ The shortened deck splits the two that are left at tt and ff, fast range:
 | tt, extracted | -4.1 mV | -1.0 mV | -3.1 mV |
 | ff, extracted | -7.7 mV | -1.0 mV | -6.7 mV |
 | ff, schematic | -3.7 mV | -1.3 mV | -2.4 mV |
+| tt, schematic | -1.6 mV | -1.4 mV | -0.2 mV |
 
 The loop, noise and otacm benches at tt, ss and ff (`signoff sim signoff/keivo.toml loop noise otacm --corner tt,ss,ff`, before and after) moved by less than the last digit that matters:
 
@@ -116,6 +130,6 @@ The otacm samples are different draws after the change. The kit draws mismatch p
 
 ## Left open
 
-- The crossed corners, see below.
-- About -3 mV of charge error at tt and -7 mV at ff, fast range, of which the schematic core shows -2.4 mV at ff. Moving the 0.7 to 1.0 fF of clock coupling left on each top plate to VSS changed tt fast by 0.1 mV (-4.0 against -4.1 mV), so the rest of the difference between the schematic and the extracted core is not that coupling, and was not traced further.
+- The crossed corners ss, 1.08 V, -40 C and ff, 1.32 V, 105 C in the slow range, whose runs stopped.
+- About -3 mV of charge error at tt and -7 mV at ff, fast range, of which the schematic core shows -2.4 mV at ff. At tt fast, moving the 0.7 to 1.0 fF of clock coupling left on each top plate to VSS gave -4.0 mV, moving every coupling of BCM to VSS gave -4.2 mV, and a VCM source of 0.5 ohm in place of 20 ohm gave -4.1 mV, against -4.1 mV. The rest of the difference between the schematic and the extracted core is therefore none of these, and was not traced further.
 - The offset row's margin, which the OTA's input pair sets, not the bias.
