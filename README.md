@@ -2,7 +2,7 @@
 
 keivo is the first stage of a pipelined ADC for IHP SG13G2, delivered as hard IP for the receive-monitor path of an optical-link chip. It samples a 1.0 Vpp differential input, resolves it into nine levels with a flash of eight comparators, and hands a gain-of-4 residue to the next stage at 20 MS/s, or at 5 MS/s in a low-power range (pin FAST). A one-bit pseudo-random dither of a quarter flash step rides on the residue, so that background gain error correction (GEC) can measure the true interstage gain by correlation and rescale the residue. The amplifier therefore runs without gain boosting.
 
-Every block is hand-written SPICE on sg13_lv transistors, cap_cmim capacitors and rppd resistors, one block a file in `cells/`. The MDAC core (capacitor array, switches, OTA and CMFB) is drawn in Magic from the kit's device generators by `layout/mdac.tcl`, and every bench simulates its extraction.
+Every block is hand-written SPICE on sg13_lv transistors, cap_cmim capacitors and rppd resistors, one block a file in `cells/`. The MDAC core (capacitor array, switches, OTA and CMFB) is drawn in Magic from the kit's device generators by `layout/mdac.tcl`, and every bench simulates its extraction. The benches take Magic's netlist with the parallel fingers of each device merged into one instance of m single fingers (`layout/merge.py`), which is the same circuit with a third fewer MOS instances in the stage (design note on the extracted core's fingers).
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ Every block is hand-written SPICE on sg13_lv transistors, cap_cmim capacitors an
                            |                        | cmfb                    |
                            |                        +-------------------------+
  CLK, FAST --> phases --> PH1 PH1E PH2 LATCH DACEN
- IREF, FAST --> bias --> BIASP (preamps), BP BPC BNC BN BCM (ota, cmfb)
+ IREF, FAST, VCM, VCMI --> bias --> BIASP (preamps), BP BPC BNC BN (ota), BCM (cmfb, from an OTA half-circuit replica)
  DITHER, DITHER_EN --> latched in mdacdrive while PH1 is high
  REFP, REFN, VCM, VCMI from the bench
 ```
@@ -124,10 +124,10 @@ The dither bits of the transistor benches come from `rtl/dither_lfsr.sv` run in 
 |---|---|---|---|---|
 | stage | Whole stage, two overrange cycles, then a 64-sample -1 dBFS coherent sine (bin 29), PN dither from the LFSR through a CMOS buffer | stage.sndr_db (rebuild fitted with the gain, clipped at +-0.5 V), stage.gain_fit, stage.power_mw, stage.stress_v, stage.peak_residue_mv, stage.code_margin_ns | 3 corners x 2 ranges | 22 to 36 |
 | ramp | MDAC core with its bootstraps, phase generator and bias, codes from bench drivers with thresholds 25 mV off in turn, comparator loads on GATEP, GATEN and LATCH, dither off; 128 samples fast, 64 slow | ramp.gain, ramp.line_error_mv, ramp.peak_residue_mv | 3 x 2 | 19 to 30 |
-| thresholds | Eight comparators on one ladder, successive approximation in one ngspice session, then a pass with one shared input | thresholds.error_mv (shared input), error_own_mv, kick_mv | 3 x 2 x 5 samples | 3.5 to 6 |
+| thresholds | Eight comparators on one ladder, successive approximation in one ngspice session (eight steps over +-128 mV), then a pass with one shared input (three steps over +-4 mV), 1 mV bins | thresholds.error_mv (shared input), error_own_mv, kick_mv | 3 x 2 x 5 samples | 3.5 to 6 |
 | loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db | 3 x 2 | under 1 |
 | noise | MDAC in PH2, .noise plus the sampled kT/C terms | noise.input_uv and each term | 3 x 2 at 105 C | under 1 |
-| startup | Whole stage, VDD and the references ramped from zero in 100 ns through 1 ohm, clock running, mid-scale input | startup.cm_error_mv, startup.diff_error_mv | 3 x 2 | 10 to 20 |
+| startup | Whole stage, VDD and the references ramped from zero in 100 ns through 1 ohm, clock running, mid-scale input, time points forced through the ramp and around each rising CLK edge | startup.cm_error_mv, startup.diff_error_mv | 3 x 2 | 10 to 20 |
 | otacm | OTA and bias with mismatch, common-mode feedback closed at DC | otacm.stage2_ratio, otacm.offset_mv | 3 x 2 x 5 samples | under 0.1 |
 
 Every transient deck runs trapezoidal integration at reltol 5e-4 with KLU and forces a time point every 100 ps around each LATCH edge (design note on the LATCH time step). The minutes are wall times of single runs with the other cores busy, from the runs named in the results. The CI wall time of this release was not measured, since its clean-clone run was stopped early. From these minutes a whole CI run takes about 90 to 100 minutes on 8 cores, over the 30-minute aim (listed in `signoff/pending`).

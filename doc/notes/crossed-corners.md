@@ -58,3 +58,18 @@ The start-up bench runs both ranges at the crossings with the forced time points
 | c: ff, 1.32 V, 105 C, wcs | slow | 21.1 mV | 0.05 mV | 20 mV | no |
 
 Crossing b had stopped at 81 ns in the supply ramp in an earlier run without the time points. Crossing c misses the row by 1.1 mV in the slow range; the common-mode shift that the drawn CMFB picks up from clock wiring grows with the wcs capacitance and the 1.32 V clock swing.
+
+### With the BCM replica and the CMFB track change
+
+The table above is the circuit before the common-mode replica. On the circuit with it, but with the start-up deck from before its time points, the crossings gave (`signoff sim signoff/crossed/keivo-crossed.toml startup`, extracted core, design note on the output common mode):
+
+| Crossing | Range | Output common-mode error | Differential error | Met |
+|---|---|---|---|---|
+| a: ff, 1.08 V, 105 C, bcs | fast | -5.97 mV | 0.11 mV | yes |
+| a: ff, 1.08 V, 105 C, bcs | slow | -1.79 mV | 0.06 mV | yes |
+| b: ss, 1.08 V, -40 C, bcs | fast | -1.44 mV | 0.07 mV | yes |
+| b: ss, 1.08 V, -40 C, bcs | slow | stopped at 83 ns, in the supply ramp | | no figure |
+| c: ff, 1.32 V, 105 C, wcs | fast | -6.49 mV | 0.12 mV | yes |
+| c: ff, 1.32 V, 105 C, wcs | slow | stopped at 1.51 us | | no figure |
+
+The two stops are of the kinds that the time points cure in the runs above.
