@@ -48,47 +48,40 @@ The references and IREF are made from VDD on the chip and must never stand above
 
 ## Results
 
-Every figure below names its run (last column, listed under the table). "Extracted" means the MDAC core is its Magic extraction and the other cells are schematics with junction areas and wire estimates; "schematic" means every cell is a schematic. Noise is at 105 C, as the row asks; the others are at the corner's own supply and temperature (tt 1.2 V 27 C, ss 1.08 V -40 C with wcs passives, ff 1.32 V 105 C with bcs passives). The noise figure is an estimate from .noise on the extracted core plus the sampled kT/C terms, not a transient noise result.
+Every figure below names its run (last column, listed under the table). "Extracted" means the MDAC core is its Magic extraction (fingers merged into multiplied instances) and the other cells are schematics with junction areas and wire estimates; "schematic" means every cell is a schematic. Noise is at 105 C, as the row asks; the others are at the corner's own supply and temperature (tt 1.2 V 27 C, ss 1.08 V -40 C with wcs passives, ff 1.32 V 105 C with bcs passives). The noise figure is an estimate from .noise on the extracted core plus the sampled kT/C terms, not a transient noise result.
 
 | Row | Limit | Corner, range | Figure | Source | Run |
 |---|---|---|---|---|---|
-| stage_typical, stage_corners | at least 62 dB | tt fast / ss fast / ff fast | 73.33 / 63.29 / 75.44 dB (fitted gain 3.9917 / 3.9967 / 3.9871) | extracted | CI |
-| | | tt slow | 83.5 dB (fitted gain 3.991) | extracted | A |
-| | | ss slow / ff slow | 67.30 / 64.72 dB | schematic, before the first-stage short | D |
-| interstage_gain | 3.85 to 4.02 | tt slow / tt fast | 3.9972 / 3.9964 | extracted | CI / A |
-| | | ss slow / ff slow | 3.9948 / 3.9954 | extracted | R |
-| residue_linearity | at most 0.5 mV | tt fast | 0.039 mV | extracted | A |
-| | | ss fast / ff fast | not read: those ramps had not finished when this table was written | extracted | R |
+| stage_typical, stage_corners | at least 62 dB | tt / ss / ff fast | 73.22 / 63.03 / 75.04 dB (fitted gain 3.9915 / 3.9958 / 3.9868) | extracted | CI |
+| | | tt / ss / ff slow | 83.31 / 74.65 / 83.52 dB (fitted gain 3.9914 / 3.9887 / 3.9892) | extracted | CI |
+| interstage_gain | 3.85 to 4.02 | tt fast / slow | 3.9973 / 3.9973 | extracted | CI |
+| residue_linearity | at most 0.5 mV | tt fast / slow | 0.034 / 0.013 mV | extracted | CI |
 | ota_phase_margin | at least 55 deg | tt, ss, ff, both ranges | 62.1 (ff slow) to 75.0 deg | extracted | E, F |
 | cm_phase_margin | at least 45 deg | tt, ss, ff, both ranges | 93.9 (ss fast) to 108.2 deg | extracted | E, F |
-| flash_threshold (5 samples, shared input) | at most 25 mV | tt, ss, ff, both ranges | 2.5 to 9.0 mV, worst at ff slow | schematic | C |
+| flash_threshold (5 samples, shared input) | at most 25 mV | tt fast | 4 to 9 mV | schematic | CI |
+| | | tt, ss, ff, both ranges | 2.5 to 9.0 mV at 0.5 mV bins, worst at ff slow | schematic | C |
 | input_noise | at most 180 uV | tt fast / slow | 165.9 / 165.2 uV | extracted | F |
 | | | ss fast / slow | 158.1 / 157.5 uV | extracted | F |
 | | | ff fast / slow | 176.1 / 175.2 uV | extracted | F |
-| power_fast, power_slow | 6 mW, 2 mW | tt | 3.88 mW fast (CI), 1.06 mW slow (A) | extracted | CI, A |
-| startup | at most 20 mV | tt fast / ss fast / ff fast | 27.1 (missed) / 4.4 / 9.3 mV | extracted | G |
-| | | ss slow | 8.6 mV; the tt slow and ff slow runs stopped (pending) | extracted | G |
-| startup_differential (project row) | at most 20 mV | tt, ss, ff fast, ss slow | 0.007 to 0.13 mV; the tt slow and ff slow runs stopped (pending) | extracted | G |
-| device_stress (project row) | at most 1.5 V | tt / ss / ff fast | 1.241 / 1.249 / 1.372 V | extracted | CI |
-| stage_peak_residue (project row) | at most 500 mV | tt / ss / ff fast | 378.5 / 382.0 / 375.9 mV | extracted | CI |
-| ramp_peak_residue (project row) | at most 500 mV | tt slow / fast | 337.4 / 347.0 mV | extracted | CI / A |
-| code_margin (project row) | at least 0.2 ns | tt / ss / ff fast | 0.80 / 0.99 / 0.68 ns | extracted | CI |
-| ota_stage2_current (project row, 5 samples) | 0.3 to 0.7 | tt, ss, ff, both ranges | 0.396 to 0.535 | schematic OTA | F |
-| ota_offset (project row, 5 samples) | +-2 mV | tt, ss, ff, both ranges | -1.26 to 1.79 mV (ff fast) | schematic OTA | F |
-| mdac drc, lvs, pex | clean, match | | 169 devices and 63 ports match, 198,900 um2 | layout | E |
+| power_fast, power_slow | 6 mW, 2 mW | tt | 4.10 mW fast, 1.12 mW slow (ss 3.31 / 0.92, ff 4.62 / 1.31) | extracted | CI |
+| startup | at most 20 mV | tt / ss / ff fast | 4.1 / 0.3 / 7.7 mV | extracted | H |
+| | | tt / ss / ff slow | 1.6 / 1.3 / 2.5 mV | extracted | H |
+| startup_differential (project row) | at most 20 mV | tt, ss, ff, both ranges | 0.019 to 0.130 mV | extracted | H |
+| device_stress (project row) | at most 1.5 V | tt / ss / ff fast | 1.241 / 1.258 / 1.372 V | extracted | CI |
+| stage_peak_residue (project row) | at most 500 mV | tt / ss / ff fast | 378.5 / 382.0 / 375.8 mV | extracted | CI |
+| code_margin (project row) | at least 0.2 ns | tt / ss / ff fast | 0.80 / 1.00 / 0.68 ns | extracted | CI |
+| ota_stage2_current (project row, 5 samples) | 0.3 to 0.7 | tt, ss, ff, both ranges | 0.396 to 0.535 before the BCM replica; tt 0.501 to 0.572 after it | schematic OTA | F, S |
+| ota_offset (project row, 5 samples) | +-2 mV | tt, ss, ff, both ranges | -1.26 to 1.79 mV (ff fast) before the BCM replica; tt -0.91 to 1.42 mV after it | schematic OTA | F, S |
+| mdac drc, lvs, pex | clean, match | | match, about 201,000 um2 | layout | E |
 
 Runs (all on 2026-12-20):
 
-- A: `signoff sim signoff/keivo.toml stage ramp startup --corner tt`, on the tree after the transient work was merged: extracted core with an 8 um by 0.13 um first-stage short and 100 fF CMFB refresh capacitors.
-- C: `signoff sim signoff/keivo.toml thresholds --corner tt,ss,ff --samples 5`, with the released comparator.
-- D: `signoff sim signoff/keivo.toml stage --corner ss,ff`, schematic MDAC before the first-stage short.
-- E: `signoff run signoff/mdac.toml` on the released layout: SIGNOFF PASS.
-- F: `signoff sim signoff/keivo.toml noise loop otacm --corner tt,ss,ff` at commit 66c3ba7.
-- CI: the CI run of commit 33ad719 (`.ci/run` on a clean clone), stopped after 55 minutes, when the three fast-range stage runs and the slow tt ramp had finished; the released circuits equal those of that commit.
-- G: `signoff sim signoff/keivo.toml startup --corner tt,ss,ff` at commit 66c3ba7.
-- R: the ss and ff ramps of the CI run above, left to finish after the rest was stopped, and read with benches/ramp.py.
-
-The verdict of a whole `signoff run signoff/keivo.toml` on this release has not been read yet: the CI run above was stopped before its end. The rows of the model and the GEC logic stand in `signoff/pending`, so the verdict is SIGNOFF OPEN at best.
+- CI: `.ci/run` on a clean clone of commit bc8195d, which holds the released circuits and benches; the later commits change documents, the pending list and a refusal in layout/merge.py that the extraction does not reach. Figures from its run folders.
+- C: `signoff sim signoff/keivo.toml thresholds --corner tt,ss,ff --samples 5`, with the released comparator and the finer search bins of the previous release.
+- E: `signoff run signoff/mdac.toml` on the layout before the CMFB track change, SIGNOFF PASS; after it the same configuration passed drc, lvs, pex, its row (62.0 deg worst, ff slow) and its layout fault (design note on the output common mode).
+- F: `signoff sim signoff/keivo.toml noise loop otacm --corner tt,ss,ff` at commit 66c3ba7, before the BCM replica; the same benches after it moved by less than the last digit shown (design note on the output common mode).
+- H: `signoff sim signoff/keivo.toml startup --corner tt,ss,ff` on the replica circuit before the start-up time points (design note on the output common mode).
+- S: `signoff sim signoff/keivo.toml loop otacm --corner tt` at commit bc8195d.
 
 ## Sign-off
 
