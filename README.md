@@ -55,9 +55,9 @@ Every figure below names its run (last column, listed under the table). "Extract
 | stage_typical, stage_corners | at least 62 dB | tt / ss / ff fast | 73.22 / 63.03 / 75.04 dB (fitted gain 3.9915 / 3.9958 / 3.9868) | extracted | CI |
 | | | tt / ss / ff slow | 83.31 / 74.65 / 83.52 dB (fitted gain 3.9914 / 3.9887 / 3.9892) | extracted | CI |
 | interstage_gain | 3.85 to 4.02 | tt fast / slow | 3.9973 / 3.9973 | extracted | CI |
-| | | ss fast / ss slow / ff slow | 4.0033 / 3.9949 / 3.9956 | extracted | CI |
+| | | ss fast / ff fast / ss slow / ff slow | 4.0033 / 3.9924 / 3.9949 / 3.9956 | extracted | CI |
 | residue_linearity | at most 0.5 mV | tt fast / slow | 0.034 / 0.013 mV | extracted | CI |
-| | | ss fast / ss slow / ff slow | 0.444 / 0.055 / 0.015 mV | extracted | CI |
+| | | ss fast / ff fast / ss slow / ff slow | 0.444 / 0.018 / 0.055 / 0.015 mV | extracted | CI |
 | ota_phase_margin | at least 55 deg | tt, ss, ff, both ranges | 62.1 (ff slow) to 75.0 deg | extracted | E, F |
 | cm_phase_margin | at least 45 deg | tt, ss, ff, both ranges | 93.9 (ss fast) to 108.2 deg | extracted | E, F |
 | flash_threshold (5 samples, shared input) | at most 25 mV | tt fast | 4 to 9 mV | schematic | CI |
