@@ -104,7 +104,10 @@ Crossed corners after both changes (`signoff sim signoff/crossed/keivo-crossed.t
 | ff, 1.32 V, 105 C, wcs | fast | -6.49 mV | 0.123 |
 | ff, 1.32 V, 105 C, wcs | slow | stopped at 1.51 us, timestep too small at node vdd | |
 
-The ss stop is of the kind described in the note on start-up runs stopped during the supply ramp. The ff stop came later, as the ff slow run of the main configuration did before these changes (at 1.1 us, at a CLK edge). Neither is a common-mode result.
+The ss stop is of the kind described in the note on start-up runs stopped during the supply ramp. The ff stop came later, as the ff slow run of the main configuration did before these changes (at 1.1 us, at a CLK edge). Neither is a common-mode result. Copies of the two slow-range decks with the REFP source resistance raised by 1 milliohm (scratch runs of the same netlists) gave:
+
+- ss, 1.08 V, -40 C, bcs, slow: ran through, -1.80 mV at the last conversion (1.90 us), diff_error_mv 0.014;
+- ff, 1.32 V, 105 C, wcs, slow: stopped again at 1.512 us, and so did a copy with 2 milliohm. Up to there the common mode follows the ff slow run of the main configuration within 0.5 mV (+6.35, +1.14, -0.85 mV at 1.1, 1.3 and 1.5 us, against +6.66, +0.94, -1.29 mV), which ends at -2.50 mV. The row has no value there.
 
 The shortened deck splits the two that are left at tt and ff, fast range:
 
@@ -126,10 +129,12 @@ The loop, noise and otacm benches at tt, ss and ff (`signoff sim signoff/keivo.t
 | OTA offset, 30 samples | -1.26 to 1.79 mV | -1.01 to 2.17 mV |
 | Output common mode, otacm, 30 samples | -14.1 to +13.6 mV | -9.9 to +2.4 mV |
 
+Two more benches read at tt, fast range, after the change: the core ramp (`signoff sim signoff/keivo.toml ramp --corner tt --at fast_range=1`, extracted core) gives a gain of 3.9973, a line error of 0.034 mV and a peak residue of 346.9 mV, against 3.9964, 0.039 mV and 347.0 mV in the release table, and the thresholds bench (five samples) gives 4.5 to 9.0 mV.
+
 The otacm samples are different draws after the change. The kit draws mismatch per device in netlist order, and the deck places the bias cell, which now has more devices, ahead of the OTA. With the OTA placed first, so that both bias cells see the same OTA draws, the offsets agree within 0.04 mV (ff fast, six seeds: -1.525 and -1.520 mV, 2.149 and 2.137 mV). The offset's sigma at ff fast is 1.2 mV (40 seeds), and 5 of those 40 exceed 2 mV with either bias cell, so the five fixed samples of the offset row pass or miss by the draw. With the new draws, sample 2 at ff fast gives 2.17 mV.
 
 ## Left open
 
-- The crossed corners ss, 1.08 V, -40 C and ff, 1.32 V, 105 C in the slow range, whose runs stopped.
+- The crossed corners ss, 1.08 V, -40 C and ff, 1.32 V, 105 C in the slow range, whose runs stopped in the configuration's run set; the ff one stops at 1.512 us in every copy run.
 - About -3 mV of charge error at tt and -7 mV at ff, fast range, of which the schematic core shows -2.4 mV at ff. At tt fast, moving the 0.7 to 1.0 fF of clock coupling left on each top plate to VSS gave -4.0 mV, moving every coupling of BCM to VSS gave -4.2 mV, and a VCM source of 0.5 ohm in place of 20 ohm gave -4.1 mV, against -4.1 mV. The rest of the difference between the schematic and the extracted core is therefore none of these, and was not traced further.
 - The offset row's margin, which the OTA's input pair sets, not the bias.
