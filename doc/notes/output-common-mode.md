@@ -41,14 +41,14 @@ Moving the couplings between the refresh plates and the clock nets of the extrac
 
 | Couplings moved to VSS | Output common mode - VCM |
 |---|---|
-| none | -27.0 mV |
+| none | -27.1 mV |
 | PH1, PH1B, PH2, PH2B, PH1E on all four plates and CMO | -11.2 mV |
 | the same on the top plates and CMO only | -11.3 mV |
 | the same on the bottom plates only | -27.0 mV |
 | PH1 and PH1B on the top plates only | -19.3 mV |
 | PH2 and PH2B on the top plates only | -19.0 mV |
 
-Only the top plates count. A bottom plate sits on a driven node in both phases, and CMO is never reset, so a clock that returns to its level returns its charge there. A top plate is reset to BCM in every PH1, so what a clock puts on it while it is joined to CMO, or while it floats on its way there, stays on CMO. Each top plate had 3.9 fF to PH1B and 4.1 fF to PH2 against 2.1 fF to PH1 and 2.0 fF to PH2B. PH1B rises after the BCM switch has opened and PH2B falls before the CMO switch has opened, so those two did not cancel.
+Only the top plates count. A bottom plate sits on a driven node in both phases, and CMO is never reset, so a clock that returns to its level returns its charge there. A top plate is reset to BCM in every PH1, so what a clock puts on it while it is joined to CMO, or while it floats on its way there, stays on CMO. Between the opening of a top plate's BCM switch and the opening of its CMO switch, PH1B rises by almost VDD, PH2B falls by almost VDD, and PH2 has risen and only begun to fall. Each top plate had 3.9 fF to PH1B against 2.0 fF to PH2B, and 4.1 fF to PH2 against 2.1 fF to PH1, so these steps did not cancel.
 
 Most of that coupling came from the routing. The CMFB nets took the far tracks of each channel, so each switch's drain stub ran about 20 um beside its own gate stub across the channel, and the plate tracks then ran about 200 um alongside the PH2 or PH1B track, 3.2 um away, to their trunks.
 
@@ -131,7 +131,7 @@ The loop, noise and otacm benches at tt, ss and ff (`signoff sim signoff/keivo.t
 
 Two more benches read at tt, fast range, after the change: the core ramp (`signoff sim signoff/keivo.toml ramp --corner tt --at fast_range=1`, extracted core) gives a gain of 3.9973, a line error of 0.034 mV and a peak residue of 346.9 mV, against 3.9964, 0.039 mV and 347.0 mV in the release table, and the thresholds bench (five samples) gives 4.5 to 9.0 mV.
 
-The otacm samples are different draws after the change. The kit draws mismatch per device in netlist order, and the deck places the bias cell, which now has more devices, ahead of the OTA. With the OTA placed first, so that both bias cells see the same OTA draws, the offsets agree within 0.04 mV (ff fast, six seeds: -1.525 and -1.520 mV, 2.149 and 2.137 mV). The offset's sigma at ff fast is 1.2 mV (40 seeds), and 5 of those 40 exceed 2 mV with either bias cell, so the five fixed samples of the offset row pass or miss by the draw. With the new draws, sample 2 at ff fast gives 2.17 mV.
+The otacm samples are different draws after the change. The kit draws mismatch per device in netlist order, and the deck places the bias cell, which now has more devices, ahead of the OTA. With the OTA placed first, so that both bias cells see the same OTA draws, the offsets agree within 0.04 mV (ff fast, six seeds: -1.525 and -1.520 mV, 2.149 and 2.137 mV). With the OTA placed first and the new bias cell, the offset's sigma at ff fast is 1.2 mV over 40 seeds and 5 of the 40 exceed 2 mV, so the five fixed samples of the offset row pass or miss by the draw. With the new draws, sample 2 at ff fast gives 2.17 mV.
 
 ## Left open
 
