@@ -41,14 +41,14 @@ Moving the couplings between the refresh plates and the clock nets of the extrac
 
 | Couplings moved to VSS | Output common mode - VCM |
 |---|---|
-| none | -27.0 mV |
+| none | -27.1 mV |
 | PH1, PH1B, PH2, PH2B, PH1E on all four plates and CMO | -11.2 mV |
 | the same on the top plates and CMO only | -11.3 mV |
 | the same on the bottom plates only | -27.0 mV |
 | PH1 and PH1B on the top plates only | -19.3 mV |
 | PH2 and PH2B on the top plates only | -19.0 mV |
 
-Only the top plates count. A bottom plate sits on a driven node in both phases, and CMO is never reset, so a clock that returns to its level returns its charge there. A top plate is reset to BCM in every PH1, so what a clock puts on it while it is joined to CMO, or while it floats on its way there, stays on CMO. Each top plate had 3.9 fF to PH1B and 4.1 fF to PH2 against 2.1 fF to PH1 and 2.0 fF to PH2B. PH1B rises after the BCM switch has opened and PH2B falls before the CMO switch has opened, so those two did not cancel.
+Only the top plates count. A bottom plate sits on a driven node in both phases, and CMO is never reset, so a clock that returns to its level returns its charge there. A top plate is reset to BCM in every PH1, so what a clock puts on it while it is joined to CMO, or while it floats on its way there, stays on CMO. Between the opening of a top plate's BCM switch and the opening of its CMO switch, PH1B rises by almost VDD, PH2B falls by almost VDD, and PH2 has risen and only begun to fall. Each top plate had 3.9 fF to PH1B against 2.0 fF to PH2B, and 4.1 fF to PH2 against 2.1 fF to PH1, so these steps did not cancel.
 
 Most of that coupling came from the routing. The CMFB nets took the far tracks of each channel, so each switch's drain stub ran about 20 um beside its own gate stub across the channel, and the plate tracks then ran about 200 um alongside the PH2 or PH1B track, 3.2 um away, to their trunks.
 
@@ -104,7 +104,10 @@ Crossed corners after both changes (`signoff sim signoff/crossed/keivo-crossed.t
 | ff, 1.32 V, 105 C, wcs | fast | -6.49 mV | 0.123 |
 | ff, 1.32 V, 105 C, wcs | slow | stopped at 1.51 us, timestep too small at node vdd | |
 
-The ss stop is of the kind described in the note on start-up runs stopped during the supply ramp. The ff stop came later, as the ff slow run of the main configuration did before these changes (at 1.1 us, at a CLK edge). Neither is a common-mode result.
+The ss stop is of the kind described in the note on start-up runs stopped during the supply ramp. The ff stop came later, as the ff slow run of the main configuration did before these changes (at 1.1 us, at a CLK edge). Neither is a common-mode result. Copies of the two slow-range decks with the REFP source resistance raised by 1 milliohm (scratch runs of the same netlists) gave:
+
+- ss, 1.08 V, -40 C, bcs, slow: ran through, -1.80 mV at the last conversion (1.90 us), diff_error_mv 0.014;
+- ff, 1.32 V, 105 C, wcs, slow: stopped again at 1.512 us, and so did a copy with 2 milliohm. Up to there the common mode follows the ff slow run of the main configuration within 0.5 mV (+6.35, +1.14, -0.85 mV at 1.1, 1.3 and 1.5 us, against +6.66, +0.94, -1.29 mV), which ends at -2.50 mV. The row has no value there.
 
 The shortened deck splits the two that are left at tt and ff, fast range:
 
@@ -126,10 +129,12 @@ The loop, noise and otacm benches at tt, ss and ff (`signoff sim signoff/keivo.t
 | OTA offset, 30 samples | -1.26 to 1.79 mV | -1.01 to 2.17 mV |
 | Output common mode, otacm, 30 samples | -14.1 to +13.6 mV | -9.9 to +2.4 mV |
 
-The otacm samples are different draws after the change. The kit draws mismatch per device in netlist order, and the deck places the bias cell, which now has more devices, ahead of the OTA. With the OTA placed first, so that both bias cells see the same OTA draws, the offsets agree within 0.04 mV (ff fast, six seeds: -1.525 and -1.520 mV, 2.149 and 2.137 mV). The offset's sigma at ff fast is 1.2 mV (40 seeds), and 5 of those 40 exceed 2 mV with either bias cell, so the five fixed samples of the offset row pass or miss by the draw. With the new draws, sample 2 at ff fast gives 2.17 mV.
+Two more benches read at tt, fast range, after the change: the core ramp (`signoff sim signoff/keivo.toml ramp --corner tt --at fast_range=1`, extracted core) gives a gain of 3.9973, a line error of 0.034 mV and a peak residue of 346.9 mV, against 3.9964, 0.039 mV and 347.0 mV in the release table, and the thresholds bench (five samples) gives 4.5 to 9.0 mV.
+
+The otacm samples are different draws after the change. The kit draws mismatch per device in netlist order, and the deck places the bias cell, which now has more devices, ahead of the OTA. With the OTA placed first, so that both bias cells see the same OTA draws, the offsets agree within 0.04 mV (ff fast, six seeds: -1.525 and -1.520 mV, 2.149 and 2.137 mV). With the OTA placed first and the new bias cell, the offset's sigma at ff fast is 1.2 mV over 40 seeds and 5 of the 40 exceed 2 mV, so the five fixed samples of the offset row pass or miss by the draw. With the new draws, sample 2 at ff fast gives 2.17 mV.
 
 ## Left open
 
-- The crossed corners ss, 1.08 V, -40 C and ff, 1.32 V, 105 C in the slow range, whose runs stopped.
+- The crossed corners ss, 1.08 V, -40 C and ff, 1.32 V, 105 C in the slow range, whose runs stopped in the configuration's run set; the ff one stops at 1.512 us in every copy run.
 - About -3 mV of charge error at tt and -7 mV at ff, fast range, of which the schematic core shows -2.4 mV at ff. At tt fast, moving the 0.7 to 1.0 fF of clock coupling left on each top plate to VSS gave -4.0 mV, moving every coupling of BCM to VSS gave -4.2 mV, and a VCM source of 0.5 ohm in place of 20 ohm gave -4.1 mV, against -4.1 mV. The rest of the difference between the schematic and the extracted core is therefore none of these, and was not traced further.
 - The offset row's margin, which the OTA's input pair sets, not the bias.
