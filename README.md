@@ -73,7 +73,7 @@ Every figure below names its run (last column, listed under the table). "Extract
 | stage_peak_residue (project row) | at most 500 mV | tt / ss / ff fast | 378.5 / 382.0 / 375.8 mV | extracted | CI |
 | code_margin (project row) | at least 0.2 ns | tt / ss / ff fast | 0.80 / 1.00 / 0.68 ns | extracted | CI |
 | ota_stage2_current (project row, 5 samples) | 0.3 to 0.7 | tt, ss, ff, both ranges | 0.396 to 0.535 before the BCM replica; tt 0.501 to 0.572 after it | schematic OTA | F, S |
-| ota_offset (project row, 5 samples) | +-2 mV | tt, ss, ff, both ranges | -1.26 to 1.79 mV (ff fast) before the BCM replica; tt -0.91 to 1.42 mV after it | schematic OTA | F, S |
+| ota_offset (project row, 5 samples) | +-2 mV | tt, ss, ff, both ranges | -1.26 to 1.79 mV (ff fast) before the BCM replica; -1.01 to 2.17 mV after it, missed at ff fast with new draws (pending) | schematic OTA | F, M |
 | mdac drc, lvs, pex | clean, match | | match, about 201,000 um2 | layout | E |
 
 Runs (all on 2026-12-20):
@@ -84,6 +84,7 @@ Runs (all on 2026-12-20):
 - F: `signoff sim signoff/keivo.toml noise loop otacm --corner tt,ss,ff` at commit 66c3ba7, before the BCM replica; the same benches after it moved by less than the last digit shown (design note on the output common mode).
 - H: `signoff sim signoff/keivo.toml startup --corner tt,ss,ff` on the replica circuit before the start-up time points (design note on the output common mode).
 - S: `signoff sim signoff/keivo.toml loop otacm --corner tt` at commit bc8195d.
+- M: `signoff sim signoff/keivo.toml loop noise otacm --corner tt,ss,ff` on the replica circuit (design note on the output common mode).
 
 ## Sign-off
 
