@@ -62,7 +62,7 @@ def merge(text):
         raise MergeError("no .subckt in the netlist")
     groups = OrderedDict()
     output = []
-    counts = {"fingers": 0, "devices": 0, "dropped": 0}
+    dropped = 0
     for line in lines:
         mos = MOS.match(line)
         if mos:
@@ -76,9 +76,8 @@ def merge(text):
                 raise MergeError(f"{mos.group('name')} has no junction area")
             nets = {mos.group(key) for key in ("d", "g", "s", "b")}
             if len(nets) == 1:
-                counts["dropped"] += 1
+                dropped += 1
                 continue
-            counts["fingers"] += 1
             diffusion = tuple(sorted((mos.group("d"), mos.group("s"))))
             key = (mos.group("model").lower(), diffusion, mos.group("g"), mos.group("b"), params["w"], params["l"])
             if key not in groups:
@@ -92,7 +91,7 @@ def merge(text):
             continue
         cap = CAP.match(line)
         if cap and cap.group("plus") == cap.group("minus"):
-            counts["dropped"] += 1
+            dropped += 1
             continue
         output.append(line)
 
@@ -115,7 +114,7 @@ def merge(text):
             f"ad={microns(group['area'][drain] / fingers, 'p', 1e-12)} as={microns(group['area'][source] / fingers, 'p', 1e-12)} "
             f"pd={microns(group['perimeter'][drain] / fingers, 'u', 1e-6)} ps={microns(group['perimeter'][source] / fingers, 'u', 1e-6)}"
             + (f" {extra}" if extra else ""))
-        counts["devices"] += 1
+    counts = {"fingers": sum(group["fingers"] for group in groups.values()), "devices": len(groups), "dropped": dropped}
     return "\n".join(text_out) + "\n", counts
 
 
