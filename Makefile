@@ -76,6 +76,12 @@ test: build
 signoff: build
 	signoff run signoff/keivo.toml -j $(JOBS)
 
+# Datasheet from the last signoff run; RUN names that run in the text
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo "RUN must name the signoff run, for example RUN='the CI run of 1a2b3c4'"; exit 2; }
+	$(PYTHON) doc/datasheet.py build/signoff/keivo --run "$(RUN)"
+
 # Crossed corners, run once outside CI and recorded in the crossed-corners note
 .PHONY: crossed
 crossed: build

@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 import linefit
 import record
 import wrdata
@@ -19,6 +21,8 @@ def main():
     vin = record.at(data["time"], data["v(inps)"] - data["v(inns)"], conversion["taken"])
     clipped, peak = record.backend(conversion["residue"])
     gain, error, worst = linefit.ramp_fit(vin, conversion["code"], clipped)
+    table = np.column_stack([vin, conversion["code"], conversion["residue"]])
+    np.savetxt(folder / "conversions.csv", table, delimiter=",", header="vin_v,code,residue_v", comments="", fmt=["%.7e", "%d", "%.7e"])
     wrdata.figure("gain", gain)
     wrdata.figure("line_error_mv", error * 1e3)
     wrdata.figure("worst_code", worst)

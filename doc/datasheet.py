@@ -1,0 +1,264 @@
+"""Build doc/datasheet.md and its plots from the figures of one signoff run."""
+
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import sndr  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "keivo.toml"
+VREF = 0.5
+
+# Benches whose figures come from the model or the logic, not from a netlist
+MODEL_BENCHES = {"model": "model", "gec": "logic", "reset": "logic", "flow": "logic (OpenROAD flow)"}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def rows(config=CONFIG):
+    """Every [[spec]] row of the configuration and the files that it includes, in file order."""
+    table = tomllib.loads(config.read_text())
+    found = []
+    for include in ([table["include"]] if isinstance(table.get("include"), str) else table.get("include", [])):
+        found += rows(ROOT / include)
+    return found + table.get("spec", [])
+
+
+def values(folder):
+    """Figures of the run as {row: [(where, value, unit, netlist)]}."""
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no values of a signoff run")
+    table = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: unexpected columns {reader.fieldnames}")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}: row {line['row']} has the value {line['value']!r}") from None
+            table.setdefault(line["row"], []).append((line["where"], value, line["unit"], line["netlist"]))
+    if not table:
+        raise DatasheetError(f"{path}: no figures")
+    return table
+
+
+def source(spec, measured):
+    bench = spec["figure"].split(".")[0]
+    if bench in MODEL_BENCHES:
+        return MODEL_BENCHES[bench]
+    kinds = sorted({netlist for _, _, _, netlist in measured})
+    label = " and ".join(kinds)
+    if bench == "noise":
+        label += ", estimate from .noise plus sampled kT/C"
+    return label
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    return f"at most {spec['max']:g}{unit}"
+
+
+def judged(spec, value):
+    return spec.get("min", -np.inf) <= value <= spec.get("max", np.inf)
+
+
+def worst(spec, measured):
+    """The value furthest on the wrong side of the limit, or closest to it."""
+    low, high = spec.get("min", -np.inf), spec.get("max", np.inf)
+    margins = [min(value - low, high - value) for _, value, _, _ in measured]
+    return measured[int(np.argmin(margins))]
+
+
+def performance_table(specs, measured):
+    lines = [
+        "| Parameter | Limit | Worst | Where | Status | Source |",
+        "|---|---|---|---|---|---|",
+    ]
+    missing = []
+    for spec in specs:
+        found = measured.get(spec["name"])
+        if not found:
+            missing.append(spec["name"])
+            lines.append(f"| {spec['about']} | {limit_text(spec)} | | | not measured | |")
+            continue
+        where, value, unit, _ = worst(spec, found)
+        kind = "stretch, " if spec.get("stretch") else ""
+        status = kind + ("met" if all(judged(spec, v) for _, v, _, _ in found) else "missed")
+        lines.append(f"| {spec['about']} | {limit_text(spec)} | {value:.4g} {unit} | {where} | {status} | {source(spec, found)} |")
+    return lines, missing
+
+
+def corner_table(specs, measured):
+    lines = ["| Row | Where | Value | Netlist |", "|---|---|---|---|"]
+    for spec in specs:
+        for where, value, unit, netlist in measured.get(spec["name"], []):
+            lines.append(f"| {spec['name']} | {where} | {value:.5g} {unit} | {netlist} |")
+    return lines
+
+
+def run_folder(folder, bench, corner, fast):
+    """The one run folder of a bench at a corner and range (nominal sample)."""
+    pattern = f"{corner}_fast_range_{fast}*"
+    found = sorted(path for path in (folder / "spec" / bench).glob(pattern) if "sample" not in path.name)
+    if len(found) != 1:
+        raise DatasheetError(f"{folder}/spec/{bench}/{pattern}: {len(found)} run folders, expected one")
+    return found[0]
+
+
+def read_csv(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    if table.size < 16:
+        raise DatasheetError(f"{path}: {table.size} rows")
+    return table
+
+
+def plot_ramp(folder, out, pyplot):
+    table = read_csv(run_folder(folder, "ramp", "tt", 1) / "conversions.csv")
+    figure, axis = pyplot.subplots(figsize=(5, 3), dpi=100)
+    for code in np.unique(table["code"]):
+        chosen = table["code"] == code
+        axis.plot(table["vin_v"][chosen] * 1e3, table["residue_v"][chosen] * 1e3, ".", markersize=3)
+    axis.set_xlabel("Differential input (mV)")
+    axis.set_ylabel("Residue (mV)")
+    axis.set_title("Residue over the ramp, tt, 20 MS/s, extracted core", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    pyplot.close(figure)
+
+
+def stage_spectrum(table, cycles):
+    """Spectrum in dBFS of the rebuilt record, with the fitted gain standing in for GEC."""
+    code, dither, residue = table["code"], table["dither"], np.clip(table["residue_v"], -0.5, 0.5)
+    _, gain = sndr.rebuild_fit(code, dither, residue, cycles)
+    rebuilt = code * VREF / 4 + dither * VREF / 16 + residue / gain
+    rebuilt = rebuilt - np.mean(rebuilt)
+    power = np.abs(np.fft.rfft(rebuilt)) ** 2
+    full_scale = (0.5 * rebuilt.size / 2) ** 2
+    return 10 * np.log10(np.maximum(power / full_scale, 1e-30))
+
+
+def plot_stage(folder, out, pyplot, cycles=29):
+    figure, axis = pyplot.subplots(figsize=(5, 3), dpi=100)
+    for fast, label in ((1, "20 MS/s"), (0, "5 MS/s")):
+        table = read_csv(run_folder(folder, "stage", "tt", fast) / "conversions.csv")
+        spectrum = stage_spectrum(table, cycles)
+        axis.plot(np.arange(spectrum.size), spectrum, marker=".", linewidth=0.8, label=label)
+    axis.set_xlabel("FFT bin (64-point record)")
+    axis.set_ylabel("dBFS")
+    axis.set_title("Whole stage at tt, -1 dBFS, transistors with extracted core", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    pyplot.close(figure)
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git: {error}") from None
+    return head + (" with local changes" if dirty else "")
+
+
+def build(folder, run, doc):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    specs = rows()
+    measured = values(folder)
+    performance, missing = performance_table(specs, measured)
+    plot_ramp(folder, doc / "datasheet-ramp.png", pyplot)
+    plot_stage(folder, doc / "datasheet-stage.png", pyplot)
+
+    text = [
+        "<!-- Generated by doc/datasheet.py (make datasheet) from the values of one signoff run; edit the generator, not this file. -->",
+        "",
+        "# keivo datasheet",
+        "",
+        "keivo is the first stage of a pipelined ADC on IHP SG13G2. It samples a 1.0 Vpp differential input, "
+        "resolves it into nine levels with a flash of eight comparators, and amplifies the difference between "
+        "the input and the flash level by four. A one-bit pseudo-random dither of a quarter flash step rides on "
+        "the residue, so that the GEC logic can measure the interstage gain in the background and rescale the residue.",
+        "",
+        f"Every figure below comes from {run} (commit {commit()}). The Source column says whether a figure comes "
+        "from the transistor schematic, the schematic with the extracted MDAC core, the real-number model or the logic. "
+        "The noise figure is an estimate from .noise plus the sampled kT/C terms, because ngspice has no periodic noise "
+        "analysis and its devices are silent in transient.",
+        "",
+        "## Operating conditions",
+        "",
+        "| Parameter | Value |",
+        "|---|---|",
+        "| Supply | 1.08 to 1.32 V |",
+        "| Temperature | -40 to 105 C |",
+        "| Sample rate | 20 MS/s (FAST high) or 5 MS/s (FAST low) |",
+        "| Full scale | 1.0 Vpp differential around VCM = 0.55 V |",
+        "| References | REFP 0.80 V, REFN 0.30 V, VCMI 0.25 V, IREF 10 uA |",
+        "| Corners | tt (1.2 V, 27 C), ss (1.08 V, -40 C, wcs passives), ff (1.32 V, 105 C, bcs passives) |",
+        "",
+        "## Performance",
+        "",
+        "Worst value over the corners, ranges and mismatch samples that each row names.",
+        "",
+        *performance,
+        "",
+    ]
+    if missing:
+        text += [f"Not measured in this run: {', '.join(missing)}.", ""]
+    text += [
+        "## Plots",
+        "",
+        "![Residue transfer over the core ramp](datasheet-ramp.png)",
+        "",
+        "![Whole-stage spectrum](datasheet-stage.png)",
+        "",
+        "![MDAC core layout](mdac-layout.png)",
+        "",
+        "## Every figure by corner",
+        "",
+        *corner_table(specs, measured),
+        "",
+    ]
+    (doc / "datasheet.md").write_text("\n".join(text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, help="signoff output folder, for example build/signoff/keivo")
+    parser.add_argument("--run", required=True, help="name of the run, for example 'the CI run of 1a2b3c4'")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc")
+    options = parser.parse_args(argv)
+    try:
+        build(options.folder, options.run, options.doc)
+    except (DatasheetError, sndr.RecordError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
