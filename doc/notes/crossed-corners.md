@@ -73,3 +73,30 @@ The table above is the circuit before the common-mode replica. On the circuit wi
 | c: ff, 1.32 V, 105 C, wcs | slow | stopped at 1.51 us | | no figure |
 
 The two stops are of the kinds that the time points cure in the runs above.
+
+### Loop, noise and otacm on the current circuit
+
+The short benches were run again at the three crossings on the circuit with the BCM replica, the CMFB track change and the drawn core (`signoff sim signoff/crossed/keivo-crossed.toml loop noise otacm --out build/sim/crossed_short -j 2`, MDAC core extracted by Magic, nominal sample). The thresholds bench was not run again, since the comparator, ladder and preamp bias have not changed since the table above.
+
+| Crossing | ota_phase_margin fast / slow | cm_phase_margin fast / slow | input_noise at 105 C fast / slow | stage2_ratio fast / slow | Output CM error fast / slow |
+|---|---|---|---|---|---|
+| a | 64.3 / 61.4 deg | 105.0 / 107.6 deg | 176.6 / 175.7 uV | 0.419 / 0.489 | -1.01 / -0.84 mV |
+| b | 68.9 / 60.5 deg | 92.9 / 97.4 deg | 176.9 / 176.2 uV | 0.459 / 0.448 | -0.80 / -0.55 mV |
+| c | 70.8 / 65.5 deg | 109.4 / 110.5 deg | 157.2 / 156.4 uV | 0.446 / 0.514 | -1.19 / -0.84 mV |
+
+Every row is met. The phase margins are 7 to 9 degrees lower than in the schematic table above, because the extracted core carries more device and wire capacitance, and the lowest is 60.5 degrees at crossing b in the slow range, against 55.
+
+### The two slow crossings again, with the time points
+
+The two slow-range runs that stopped were run again on the current start-up deck, with its time points through the supply ramp and around each rising CLK edge (`signoff sim signoff/crossed/keivo-crossed.toml startup --corner ss_lowvdd_cold_bcs,ff_highvdd_hot_wcs --at fast_range=0 --out build/sim/su_crossed_slow -j 2`, MDAC core extracted by Magic). Both went through.
+
+| Crossing | Range | cm_error_mv | diff_error_mv | Supply at the end | Met |
+|---|---|---|---|---|---|
+| b: ss, 1.08 V, -40 C, bcs | slow | 1.73 mV | 0.008 mV | 1.079 V | yes |
+| c: ff, 1.32 V, 105 C, wcs | slow | 1.93 mV | 0.051 mV | 1.319 V | yes |
+
+Every start-up run at the three crossings now meets its row. What failed at the crossings, and how each was closed:
+
+- Crossing c, slow range: the output common mode was 21.1 mV off after start-up against 20 mV, on the circuit with a diode-derived BCM. The half-circuit replica of the OTA that now makes BCM brought it to 1.93 mV.
+- Crossings b and c, slow range: start-up runs stopped, in the supply ramp and at a clock edge. These were the simulator's stops of the design note on start-up runs, cured by the deck's time points, and not faults of the circuit.
+- Crossing c, fast range: the shared-input pass of the thresholds bench ran out of its 4 mV window at threshold 6 (a 3.75 mV shift). The bench now widens the window; the threshold error stays at 2.5 mV.
