@@ -2,6 +2,7 @@ keivo MDAC in PH2: differential and common-mode loop gain
 
 * CONDITIONS
 .param fast_range=1
+.param in_ph1=0
 
 * SUPPLIES AND REFERENCES
 vdd VDD 0 {vdd}
@@ -17,10 +18,10 @@ iref VDD IREF 10u
 vfast FAST 0 {fast_range*vdd}
 
 * PHASES HELD IN PH2
-vph1 PH1 0 0
-vph1e PH1E 0 0
-vph2 PH2 0 {vdd}
-vdacen DACEN 0 {vdd}
+vph1 PH1 0 {in_ph1*vdd}
+vph1e PH1E 0 {in_ph1*vdd}
+vph2 PH2 0 {(1 - in_ph1)*vdd}
+vdacen DACEN 0 {(1 - in_ph1)*vdd}
 vgatep GATEP 0 0
 vgaten GATEN 0 0
 rinp VCMS INP 25
@@ -43,7 +44,7 @@ vdither DITHER 0 0
 vdithen DITHER_EN 0 0
 
 * BIAS, MDAC AND ITS DRIVERS
-xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BIASP VDD 0 bias
+xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BCMR BIASP VDD 0 bias
 xdut INP INN GATEP GATEN OUTP OUTN FBP FBN CMO CMI PH1 PH1B PH1E PH2 PH2B
 + REFP_GATE_P0 REFP_GATE_P1 REFP_GATE_P2 REFP_GATE_P3 REFP_GATE_P4 REFP_GATE_P5 REFP_GATE_P6 REFP_GATE_P7 REFN_GATE_P0 REFN_GATE_P1 REFN_GATE_P2 REFN_GATE_P3 REFN_GATE_P4 REFN_GATE_P5 REFN_GATE_P6 REFN_GATE_P7
 + REFP_GATE_N0 REFP_GATE_N1 REFP_GATE_N2 REFP_GATE_N3 REFP_GATE_N4 REFP_GATE_N5 REFP_GATE_N6 REFP_GATE_N7 REFN_GATE_N0 REFN_GATE_N1 REFN_GATE_N2 REFN_GATE_N3 REFN_GATE_N4 REFN_GATE_N5 REFN_GATE_N6 REFN_GATE_N7
@@ -74,9 +75,9 @@ bcmo CMOS 0 v=v(BCM) - v(VCM) + 0.5*(v(OUTP) + v(OUTN))
 rcmo CMOS CMO 10meg
 
 * LOOP BREAKS
-* Middlebrook's voltage and current injection at FBP/FBN and at CMO/CMI. Both are exact
-* with the real loading on each side, which matters at CMI, where the gate load of the
-* second-stage PMOS is larger than the CMFB source.
+* Middlebrook's voltage and current injection at FBP/FBN, at CMO/CMI and at BCM/BCMR. All
+* are exact with the real loading on each side, which matters at CMI, where the gate load
+* of the second-stage PMOS is larger than the CMFB source.
 vyp OUTP MP 0
 vxp MP FBP 0 ac 0
 izp 0 MP 0 ac 0
@@ -86,6 +87,9 @@ izn 0 MN 0 ac 0
 vyc CMO MC 0
 vxc MC CMI 0 ac 0
 izc 0 MC 0 ac 0
+vyr BCM MR 0
+vxr MR BCMR 0 ac 0
+izr 0 MR 0 ac 0
 
 .control
 op
@@ -138,6 +142,32 @@ echo "pm_deg = $&ac2.pm"
 echo "cm_pm_deg = $&cmpm"
 echo "ugf_mhz = $&ac2.ugf"
 echo "dc_gain_db = $&gain"
+
+* BCM REPLICA LOOP IN PH1
+* In PH1 the CMFB's refresh capacitors hang on BCM, which lowers the loop's second pole,
+* so the replica loop is measured there.
+* The circuit is parsed again in PH1, because an operating point started from the PH2
+* solution does not converge at ss in the slow range.
+alterparam in_ph1=1
+reset
+alter vxr ac = 1
+ac dec 40 100 10g
+let tvr = -v(bcm)/v(bcmr)
+alter vxr ac = 0
+alter izr ac = 1
+ac dec 40 100 10g
+let tir = -i(vyr)/i(vxr)
+let tr = (ac5.tvr*tir - 1)/(ac5.tvr + tir + 2)
+let trdb = db(tr)
+let trph = 180/pi*cph(tr)
+meas ac fur when trdb=0 fall=last
+meas ac phur find trph when trdb=0 fall=last
+let reppm = 180 + phur
+let repgain = trdb[0]
+let repugf = fur/1e6
+echo "replica_pm_deg = $&reppm"
+echo "replica_ugf_mhz = $&repugf"
+echo "replica_dc_gain_db = $&repgain"
 .endc
 
 .end

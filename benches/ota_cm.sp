@@ -13,7 +13,7 @@ iref VDD IREF 10u
 vfast FAST 0 {fast_range*vdd}
 
 * BIAS AND OTA
-xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BIASP VDD 0 bias
+xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BCM BIASP VDD 0 bias
 xota SP SN OUTP OUTN CMI BP BPC BNC BN 0 VDD 0 ota
 
 * FEEDBACK AT DC

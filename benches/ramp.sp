@@ -83,7 +83,7 @@ xcode7 CODE7 D7 VDRV 0 bench_buffer
 xph CLK FAST PH1 PH1B PH1E PH1EB PH2 PH2B LATCH LATCHB DACEN DACENB VDD 0 phases
 xbootp INP GATEP PH1 VDD 0 bootstrap
 xbootn INN GATEN PH1 VDD 0 bootstrap
-xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BIASP VDD 0 bias
+xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BCM BIASP VDD 0 bias
 xmdac INP INN GATEP GATEN OUTP OUTN OUTP OUTN CMI CMI PH1 ph1_b PH1E PH2 ph2_b
 + refp_gate_p0 refp_gate_p1 refp_gate_p2 refp_gate_p3 refp_gate_p4 refp_gate_p5 refp_gate_p6 refp_gate_p7 refn_gate_p0 refn_gate_p1 refn_gate_p2 refn_gate_p3 refn_gate_p4 refn_gate_p5 refn_gate_p6 refn_gate_p7
 + refp_gate_n0 refp_gate_n1 refp_gate_n2 refp_gate_n3 refp_gate_n4 refp_gate_n5 refp_gate_n6 refp_gate_n7 refn_gate_n0 refn_gate_n1 refn_gate_n2 refn_gate_n3 refn_gate_n4 refn_gate_n5 refn_gate_n6 refn_gate_n7

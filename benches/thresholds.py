@@ -110,7 +110,7 @@ def deck(header, netlist, fast, vdd):
         "",
         "* BIAS",
         "iref vdd iref 10u",
-        "xbias iref fast vcm vcmi bp bpc bnc bn bcm biasp vdd 0 bias",
+        "xbias iref fast vcm vcmi bp bpc bnc bn bcm bcm biasp vdd 0 bias",
         "",
         "* CLOCKS",
         "* The gate pulse stands in for the bootstrap, whose high level is about vdd + VIN.",

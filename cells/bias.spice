@@ -1,4 +1,4 @@
-.subckt bias IREF FAST VCM VCMI BP BPC BNC BN BCM BIASP VDD VSS
+.subckt bias IREF FAST VCM VCMI BP BPC BNC BN BCM BCMR BIASP VDD VSS
 
 * REFERENCE MIRROR
 * IREF is pushed in (10 uA). Each leg is built from 2.5 uA units of the master,
@@ -44,7 +44,7 @@ xmrk3 rep_stack2 rep_o1 rep_stack3 VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as
 xmrk4 rep_stack3 rep_o1 VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmro1 rep_out rep_o1 rep_stage VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmro2 rep_stage rep_o1 VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmrl rep_out BCM VDD VDD sg13_lv_pmos w=9.28u l=0.5u ng=4 ad=1.35p as=2.02p pd=10.44u ps=15.66u ; 40/12 x 1.12 load fingers
+xmrl rep_out BCMR VDD VDD sg13_lv_pmos w=9.28u l=0.5u ng=4 ad=1.35p as=2.02p pd=10.44u ps=15.66u ; 40/12 x 1.12 load fingers
 xcro rep_o1 VSS cap_cmim w=14u l=14u ; 0.3 pF, 85 degrees in the replica's own common-mode loop
 
 * A differential pair drives BCM through the diode until the load copy's drain sits at

@@ -9,7 +9,7 @@ xbootp INP GATEP PH1 VDD VSS bootstrap
 xbootn INN GATEN PH1 VDD VSS bootstrap
 
 * BIAS
-xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BIASP VDD VSS bias
+xbias IREF FAST VCM VCMI BP BPC BNC BN BCM BCM BIASP VDD VSS bias
 
 * FLASH
 xflash INP INN GATEP GATEN REFP REFN VCMI PH1E PH2 LATCH FAST BIASP
