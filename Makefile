@@ -13,7 +13,7 @@ FAST_RANGE := $(fast_range_$(RANGE))
 SIM_TAG := $(CORNER)_$(RANGE)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 SIM_AT := --at fast_range=$(FAST_RANGE) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all build sim test signoff clean layout drc lvs pex
+.PHONY: all build sim test signoff clean layout drc lvs pex gec gec-bench gec-reset gec-model flow
 
 all: build
 
@@ -69,6 +69,34 @@ doc/mdac-layout.png: build/layout/mdac.gds layout/picture.py
 
 drc lvs pex: layout
 	signoff run signoff/mdac.toml --only $@
+
+# GEC LOGIC AND MODEL
+# Each target compiles afresh into the run's own folder, so that runs share no files.
+GEC_OUT ?= $(or $(SIGNOFF_DIR),build/gec)
+GEC_RTL := rtl/dither_lfsr.sv rtl/gec.sv
+MODEL_ARGS ?=
+
+gec: gec-bench gec-reset gec-model
+
+gec-bench:
+	@mkdir -p $(GEC_OUT)
+	iverilog -g2012 -o $(GEC_OUT)/gec_tb.vvp $(GEC_RTL) model/stage.sv benches/gec_tb.sv
+	vvp -n $(GEC_OUT)/gec_tb.vvp
+
+gec-reset:
+	@mkdir -p $(GEC_OUT)
+	iverilog -g2012 -o $(GEC_OUT)/reset_tb.vvp $(GEC_RTL) benches/reset_tb.sv
+	vvp -n $(GEC_OUT)/reset_tb.vvp
+
+# The model top with its defaults: 2^22 converging samples, then the recorded window.
+gec-model:
+	@mkdir -p $(GEC_OUT)
+	iverilog -g2012 -o $(GEC_OUT)/model_tb.vvp $(GEC_RTL) model/stage.sv benches/model_tb.sv
+	vvp -n $(GEC_OUT)/model_tb.vvp +out=$(GEC_OUT)/model_window.txt $(MODEL_ARGS)
+
+# The GEC logic through the stock OpenROAD flow, outputs under build/flow
+flow:
+	sh flow/run.sh
 
 test: build
 	$(PYTHON) -m pytest -q tests

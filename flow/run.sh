@@ -3,7 +3,7 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${1:-$root/build/flow}
+work=${1:-${SIGNOFF_DIR:-$root/build}/flow}
 cores=${FLOW_CORES:-2}
 
 for tool in make yosys openroad; do

@@ -45,7 +45,7 @@ module stage_model #(
   real seen, residue;
   int k, r, quantized;
 
-  logic [LATENCY-1:0][19:0] pipe;  // flash, dither sign and code of the last samples
+  logic [LATENCY-1:0][19:0] pipe = '0;  // flash, dither sign and code of the last samples
 
   always @(posedge clk) begin
     // GAIN
@@ -85,7 +85,7 @@ module stage_model #(
     k = taken[0] + taken[1] + taken[2] + taken[3] + taken[4] + taken[5] + taken[6] + taken[7] - 4;
 
     // RESIDUE AND BACKEND
-    r = dither_en ? (dither ? 1 : -1) : 0;
+    r = dither_en ? (dither === 1'b1 ? 1 : -1) : 0;
     residue = gain * (seen - k * Vref / 4) - cd_cf * Vref * scale * r + offset_mv * 1e-3 / beta;
 
     if (residue > Full) residue = Full;
