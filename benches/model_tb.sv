@@ -88,7 +88,7 @@ module model_tb;
   longint recorded = 0;
   real tone[];
   int phase;
-  int history[Latency + 2];  // tone index of the last conversions
+  int history[Latency + 1];  // tone index of the last conversions
   real rebuilt;
   int ones;
   real value;
@@ -153,7 +153,7 @@ module model_tb;
         for (int i = 0; i < 8; i++) ones += previous_flash[i];
         rebuilt = (ones - 4) * Vref / 4 + previous_sign * Vref / 16 + real'(previous_code) / 4096.0;
       end
-      $fdisplay(file, "%.9e %.9e", tone[history[Latency + 1]], rebuilt);
+      $fdisplay(file, "%.9e %.9e", tone[history[Latency]], rebuilt);
       recorded++;
       if (recorded == window) finish_run();
     end
@@ -161,7 +161,7 @@ module model_tb;
     previous_flash = flash;
     previous_sign = dither_sign;
     previous_code = code;
-    for (int i = Latency + 1; i > 0; i--) history[i] = history[i-1];
+    for (int i = Latency; i > 0; i--) history[i] = history[i-1];
     history[0] = phase;
     vin = tone[phase];
     phase = phase == window - 1 ? 0 : phase + 1;
