@@ -328,7 +328,7 @@ module gec_tb;
     wait_windows(1);
     wait_due();
 
-    check("every window updated", updates == 6, $sformatf("%0d updates", updates));
+    check("sequence reached its six updating windows", updates == 6, $sformatf("%0d", updates));
     check("no unknown output", unknown_bits == 0, $sformatf("%0d clocks", unknown_bits));
     check("dither follows the LFSR", lfsr_misses == 0, $sformatf("%0d misses", lfsr_misses));
     check("rebuilt sample against the estimate in use", rebuild_misses == 0,

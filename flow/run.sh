@@ -24,11 +24,15 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" finish > "$work/f
 fi
 
 # SIGN-OFF TIMING AND ROUTING
-openroad -exit -no_init "$root/flow/report.tcl" > "$work/report.log" 2>&1 || {
-  tail -20 "$work/report.log" >&2
-  echo "flow: timing report failed" >&2
-  exit 1
-}
-grep -E '^(setup_slack_ns|hold_slack_ns|violations) = ' "$work/report.log" > "$work/figures.txt" || true
-test "$(wc -l < "$work/figures.txt")" -eq 3 || { echo "flow: figures missing from $work/report.log" >&2; exit 1; }
+# One Liberty corner is loaded a session, setup at the slow one and hold at the fast one.
+: > "$work/figures.txt"
+for corner in slow fast; do
+  TIMING_CORNER=$corner openroad -exit -no_init "$root/flow/report.tcl" > "$work/report_$corner.log" 2>&1 || {
+    tail -20 "$work/report_$corner.log" >&2
+    echo "flow: timing report at the $corner corner failed" >&2
+    exit 1
+  }
+  grep -E '^(setup_slack_ns|hold_slack_ns|violations) = -?[0-9.]+$' "$work/report_$corner.log" >> "$work/figures.txt" || true
+done
+test "$(wc -l < "$work/figures.txt")" -eq 3 || { echo "flow: figures missing from $work/report_*.log" >&2; exit 1; }
 cat "$work/figures.txt"
