@@ -46,4 +46,18 @@ Icarus 13 evaluates about 2 to 3 million simple statements a second on this mach
 
 - Yosys stopped on the size casts whose width was a localparam ("Static cast with zero or negative size"). The sign extensions are now written as concatenations.
 - The flow's timer stopped at the synthesized netlist (STA-0171 syntax error at its line 21), which declared `input signed [9:0] residue`. The ports are now plain vectors and gec.sv takes the signed view inside.
-- The first gec bench run counted an unknown sample at the first clock after reset. The stage model had taken the X on DITHER before the first reset as a dither bit, and its code carried the X into the logic. The model now takes any level other than 1 as a low DITHER, as a comparator at the pin would.
+- The first gec bench runs counted an unknown sample at the first clock after reset. The stage model had taken the X on DITHER before the first reset as a dither bit, and its backend pipeline started unknown, so the first codes carried X into the logic. The model now takes any level other than 1 as a low DITHER, as a latch at the pin would, and its pipeline starts at zero. The logic itself gives known outputs for known inputs, which the reset test shows on its own.
+
+## Flow
+
+flow/run.sh runs the stock flow with CORNERS = slow fast, a 0.1 ns hold margin, the IHP track and layer settings, and a 5% derate (0.95 early, 1.05 late) in flow/gec.sdc. It then times the routed block with the extracted SPEF in two OpenROAD sessions, setup with only the slow Liberty (1.08 V, 125 C) and hold with only the fast one (1.32 V, -40 C), and counts the detailed-route DRC and antenna violations.
+
+| Figure | Value |
+|---|---|
+| cells after synthesis | 2957, 39,100 um2 |
+| setup slack, slow corner | 31.283 ns |
+| hold slack, fast corner | 0.095 ns |
+| routing and antenna violations | 0 |
+| wall time, 2 threads | 11 min 40 s |
+
+These come from `sh flow/run.sh /tmp/gecflow/try1` at the first commit of the flow. Detailed routing took most of the time, four optimization passes from 728 violations down to none, mostly Metal2 shorts and spacing. The run is about twice the time that the logic benches and the flow were given together.
