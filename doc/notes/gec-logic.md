@@ -40,7 +40,7 @@ The gec bench checks each estimate twice. It must equal, bit for bit, a referenc
 
 ## Run time in Icarus
 
-Icarus 13 evaluates about 2 to 3 million simple statements a second on this machine, and each call of a system function such as $exp or $sin costs as much as several statements. A clock of model_tb costs about 70 us, of which the stage model takes about 30, the correlator 13 and the testbench the rest. The stage therefore computes its gain only when an input changes, and the testbench takes the tone from a table of one window. A default model_tb run of 2^22 + 2^14 samples still takes about 5 minutes. The gec bench, 744,000 clocks with its checks, takes about 1.6 minutes.
+Icarus 13 evaluates about 2 to 3 million simple statements a second on this machine, and each call of a system function such as $exp or $sin costs as much as several statements. A clock of model_tb costs about 70 us, of which the stage model takes about 30, the correlator 13 and the testbench the rest. The stage therefore computes its gain only when an input changes, and the testbench takes the tone from a table of one window. A default model_tb run of 2^22 + 2^14 samples still takes about 5 minutes. The gec bench, 744,000 clocks with its checks, took 1 min 27 s under `signoff sim signoff/keivo.toml gec --corner tt`, and the reset test 3 s.
 
 ## Problems met
 
@@ -58,6 +58,6 @@ flow/run.sh runs the stock flow with CORNERS = slow fast, a 0.1 ns hold margin, 
 | setup slack, slow corner | 31.283 ns |
 | hold slack, fast corner | 0.095 ns |
 | routing and antenna violations | 0 |
-| wall time, 2 threads | 11 min 40 s |
+| wall time, 2 threads | 10 min 11 s |
 
-These come from `sh flow/run.sh /tmp/gecflow/try1` at the first commit of the flow. Detailed routing took most of the time, four optimization passes from 728 violations down to none, mostly Metal2 shorts and spacing. The run is about twice the time that the logic benches and the flow were given together.
+These come from `signoff sim signoff/keivo.toml flow --corner tt` (the flow bench, no transistor corner), with other runs on the machine. An earlier run of the same flow by `flow/run.sh` gave the same slacks in 11 min 40 s. Detailed routing took most of the time, four optimization passes from 728 violations down to none, mostly Metal2 shorts and spacing. The run is about twice the time that the logic benches and the flow were given together.
