@@ -337,6 +337,33 @@ def group_power(columns, vectors):
     return total
 
 
+def estimate(workdir, header, netlist, vdd, temp_c, fast):
+    """Input-referred noise terms (uV), their total, the stage gain and the capacitors (F)."""
+    run(deck_capacitance(header, netlist, vdd, fast), "caps.sp", workdir)
+    caps = wrdata.read(workdir / "caps.dat", ["ac1.cs", "ac2.cfd", "cp"])
+    run(deck_noise(header, netlist, vdd, fast), "noise.sp", workdir)
+    gain = float(wrdata.read(workdir / "gain.dat", ["gain"])["gain"][0])
+    columns = wrdata.read(workdir / "noise.dat", ["frequency", "onoise_spectrum"])
+
+    # Cd is half a unit and Cf two units, so Cf = 4 Cd by construction.
+    cs = float(caps["ac1.cs"][0])
+    cf = 0.8 * float(caps["ac2.cfd"][0])
+    cd = 0.2 * float(caps["ac2.cfd"][0])
+    cp = max(float(caps["cp"][0]), 0.0)
+
+    first, second, resistors = noise_groups(netlist, header)
+    first_v2 = group_power(columns, first)
+    second_v2 = group_power(columns, second)
+    for vector in resistors:
+        if float(np.max(columns[vector])) <= 0:
+            raise NoiseError(f"the rppd nulling resistor {vector} makes no noise in .noise")
+
+    terms = ktc_terms(temp_c, cs, cf, cd, cp, gain)
+    terms["ota_first_uv"] = input_referred_uv(first_v2, gain)
+    terms["ota_second_uv"] = input_referred_uv(second_v2, gain)
+    return terms, total_uv(terms), gain, {"cs": cs, "cf": cf, "cd": cd, "cp": cp}
+
+
 def main():
     try:
         workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -351,33 +378,11 @@ def main():
     prepare_spiceinit(workdir)
 
     try:
-        run(deck_capacitance(header, netlist, vdd, fast), "caps.sp", workdir)
-        caps = wrdata.read(workdir / "caps.dat", ["ac1.cs", "ac2.cfd", "cp"])
-        run(deck_noise(header, netlist, vdd, fast), "noise.sp", workdir)
-        gain = float(wrdata.read(workdir / "gain.dat", ["gain"])["gain"][0])
-        columns = wrdata.read(workdir / "noise.dat", ["frequency", "onoise_spectrum"])
-
-        # Cd is half a unit and Cf two units, so Cf = 4 Cd by construction.
-        cs = float(caps["ac1.cs"][0])
-        cf = 0.8 * float(caps["ac2.cfd"][0])
-        cd = 0.2 * float(caps["ac2.cfd"][0])
-        cp = max(float(caps["cp"][0]), 0.0)
-
-        first, second, resistors = noise_groups(netlist, header)
-        first_v2 = group_power(columns, first)
-        second_v2 = group_power(columns, second)
-        for vector in resistors:
-            if float(np.max(columns[vector])) <= 0:
-                raise NoiseError(f"the rppd nulling resistor {vector} makes no noise in .noise")
-
-        terms = ktc_terms(temp_c, cs, cf, cd, cp, gain)
-        terms["ota_first_uv"] = input_referred_uv(first_v2, gain)
-        terms["ota_second_uv"] = input_referred_uv(second_v2, gain)
-        total = total_uv(terms)
+        terms, total, gain, caps = estimate(workdir, header, netlist, vdd, temp_c, fast)
         print("noise: estimate from .noise in PH2 plus sampled kT/C (no periodic noise analysis)")
         wrdata.figure("gain", gain)
-        for name, value in (("cs_ff", cs * 1e15), ("cf_ff", cf * 1e15), ("cd_ff", cd * 1e15), ("cp_ff", cp * 1e15)):
-            wrdata.figure(name, value)
+        for name, value in caps.items():
+            wrdata.figure(f"{name}_ff", value * 1e15)
         for name, value in terms.items():
             wrdata.figure(name, value)
         wrdata.figure("input_uv", total)

@@ -53,3 +53,45 @@ def rebuild_fit(code, dither, residue, cycles, vref=0.5):
     if noise <= 0:
         raise RecordError("the record fits the sine exactly, which no converter does")
     return 10 * np.log10(signal / noise), 1 / slope
+
+
+def spectrum_sndr(samples, tone_bin):
+    """SNDR in dB of a coherent record from its FFT, without a window.
+
+    The tone must be the largest bin apart from DC. Everything else but DC counts as
+    noise and distortion.
+    """
+    samples = _checked("samples", samples)
+    count = samples.size
+    if count < 64 or count & (count - 1):
+        raise RecordError(f"{count} samples: the FFT needs a power of two, 64 or more")
+    if not 0 < tone_bin < count // 2:
+        raise RecordError(f"tone bin {tone_bin} outside 1..{count // 2 - 1}")
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:-1] *= 2
+    peak = 1 + int(np.argmax(power[1:]))
+    if peak != tone_bin:
+        raise RecordError(f"the largest bin is {peak}, not the tone's {tone_bin}")
+    rest = np.sum(power[1:]) - power[tone_bin]
+    if rest <= 0:
+        raise RecordError("the record holds the tone alone, which no converter gives")
+    return 10 * np.log10(power[tone_bin] / rest)
+
+
+def read_window(path, count, columns=2):
+    """A recorded window of `count` rows of `columns` numbers each, as an array."""
+    try:
+        rows = [line.split() for line in open(path).read().splitlines() if line.strip()]
+    except OSError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if len(rows) != count:
+        raise RecordError(f"{path}: {len(rows)} rows where {count} were expected")
+    if any(len(row) != columns for row in rows):
+        raise RecordError(f"{path}: a row without {columns} numbers")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise RecordError(f"{path}: unparsed value ({error})") from None
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: a value is not finite")
+    return table

@@ -69,3 +69,66 @@ def test_garbled_record_fails(damage):
         dither[2] = 0.5
     with pytest.raises(RecordError):
         rebuild_fit(code, dither, residue, 29)
+
+
+# SPECTRUM
+def tone(amplitude, bin_index, count=16384, phase=0.4):
+    return amplitude * np.sin(2 * np.pi * bin_index * np.arange(count) / count + phase)
+
+
+def test_spectrum_sndr_of_sine_and_known_noise():
+    from sndr import spectrum_sndr
+    rng = np.random.default_rng(7)
+    noise = rng.normal(0, 1, 16384)
+    noise *= 100e-6 / np.sqrt(np.mean((noise - noise.mean()) ** 2))
+    record = tone(0.5 * 10 ** (-1 / 20), 7457) + noise + 3e-3
+    expected = 10 * np.log10((0.5 * 10 ** (-1 / 20)) ** 2 / 2 / 100e-6**2)
+    assert spectrum_sndr(record, 7457) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.004), (0.004, 0.4)])
+def test_spectrum_sndr_two_tones_both_orders(first, second):
+    from sndr import spectrum_sndr
+    record = tone(first, 7457) + tone(second, 2001)
+    larger, smaller = max(first, second), min(first, second)
+    if first > second:
+        assert spectrum_sndr(record, 7457) == pytest.approx(20 * np.log10(larger / smaller), abs=1e-6)
+    else:
+        with pytest.raises(RecordError):
+            spectrum_sndr(record, 7457)
+        assert spectrum_sndr(record, 2001) == pytest.approx(20 * np.log10(larger / smaller), abs=1e-6)
+
+
+@pytest.mark.parametrize("count", [16383, 100, 32])
+def test_spectrum_needs_a_power_of_two(count):
+    from sndr import spectrum_sndr
+    with pytest.raises(RecordError):
+        spectrum_sndr(tone(0.4, 7, count), 7)
+
+
+def test_read_window(tmp_path):
+    from sndr import read_window
+    path = tmp_path / "window.txt"
+    path.write_text("".join(f"{0.1 * index:.6f} {0.2 * index:.6f}\n" for index in range(8)))
+    table = read_window(path, 8)
+    assert table.shape == (8, 2)
+    assert table[3, 1] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("damage", ["short", "garbled", "column", "nan", "missing"])
+def test_garbled_or_short_window_fails(tmp_path, damage):
+    from sndr import read_window
+    path = tmp_path / "window.txt"
+    rows = [f"{0.1 * index:.6f} {0.2 * index:.6f}" for index in range(8)]
+    if damage == "short":
+        rows = rows[:7]
+    elif damage == "garbled":
+        rows[4] = "0.4 x0.8"
+    elif damage == "column":
+        rows[2] = "0.2"
+    elif damage == "nan":
+        rows[5] = "nan 1.0"
+    if damage != "missing":
+        path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(RecordError):
+        read_window(path, 8)
