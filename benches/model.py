@@ -285,11 +285,11 @@ def deck_step(header, netlist, vdd, fast, span):
     ]) + "\n"
 
 
-def settling_error(time_s, wave, start, window):
-    """Error left `window` after a step at `start`, as a fraction of the step.
+def step_record(time_s, wave, start, window):
+    """Error of a step record against its final value, as a signed fraction of the step.
 
-    The final value is the mean of the last tenth of the record, which must be settled
-    far below the error it measures.
+    Negative is short of the final value, positive beyond it. The final value is the mean
+    of the last tenth of the record, which must hold still.
     """
     time_s = np.asarray(time_s, dtype=float)
     wave = np.asarray(wave, dtype=float)
@@ -300,23 +300,38 @@ def settling_error(time_s, wave, start, window):
     tail = time_s >= time_s[-1] - 0.1 * (time_s[-1] - start)
     final = float(np.mean(wave[tail]))
     step = final - float(np.interp(start, time_s, wave))
-    if abs(step) <= 0:
+    if abs(step) < 1e-6:
         raise BenchError("the output did not move")
-    error = abs(float(np.interp(start + window, time_s, wave)) - final) / abs(step)
-    if np.ptp(wave[tail]) / abs(step) > min(error / 20, 1e-3):
-        raise BenchError("the step record ends before the output has settled well below the error it measures")
-    if not 0 < error < 1:
-        raise BenchError(f"settling error {error:.3g} of the step is no settling")
-    return error, step
+    if np.ptp(wave[tail]) / abs(step) > 5e-5:
+        raise BenchError("the step record ends before the output holds still")
+    return (wave - final) / step, step
+
+
+def settling_tau(time_s, error, start, levels=(0.3, 0.03)):
+    """Time constant of the main settling: the time the error takes to fall from the first
+    level to the second, short of the final value, over the log of their ratio."""
+    instants = []
+    for level in levels:
+        inside = np.flatnonzero((time_s > start) & (error >= -level))
+        if not inside.size or inside[0] == 0 or error[inside[0] - 1] >= -level:
+            raise BenchError(f"the step error never rises through -{level:g}")
+        index = inside[0]
+        share = (-level - error[index - 1]) / (error[index] - error[index - 1])
+        instants.append(time_s[index - 1] + share * (time_s[index] - time_s[index - 1]))
+    tau = (instants[1] - instants[0]) / math.log(levels[0] / levels[1])
+    if not tau > 0:
+        raise BenchError("the step error does not fall")
+    return tau
 
 
 def step_run(workdir, header, netlist, vdd, fast, window):
-    """Closed-loop time constant that leaves, after the settling window, the error of a small step."""
-    span = STEP_START + 2.5 * window
+    """Main closed-loop time constant of a small step, and the signed error left after the window."""
+    span = STEP_START + 3 * window
     run_deck(deck_step(header, netlist, vdd, fast, span), "step.sp", workdir)
     data = wrdata.read(workdir / "step.dat", ["time", "v(lp)", "v(ln)"])
-    error, _ = settling_error(data["time"], data["v(lp)"] - data["v(ln)"], STEP_START, window)
-    return window / math.log(1 / error), error
+    error, _ = step_record(data["time"], data["v(lp)"] - data["v(ln)"], STEP_START, window)
+    tau = settling_tau(data["time"], error, STEP_START)
+    return tau, float(np.interp(STEP_START + window, data["time"], error))
 
 
 # CAPACITOR RATIOS
@@ -594,7 +609,7 @@ def main():
 
         # MODEL
         arguments = model_arguments(parameters)
-        arguments.update(fs_mhz=1e-6 / TCLK[fast] * 1e3 / 1e3, seed=1)
+        arguments.update(fs_mhz=1e-6 / TCLK[fast], seed=1)
         short = dict(arguments, samples=SHORT, window=WINDOW)
         figures, _ = run_model(workdir, program, short, "model_short")
         model_gain = figures["model_gain"]

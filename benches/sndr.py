@@ -72,7 +72,7 @@ def spectrum_sndr(samples, tone_bin):
     peak = 1 + int(np.argmax(power[1:]))
     if peak != tone_bin:
         raise RecordError(f"the largest bin is {peak}, not the tone's {tone_bin}")
-    rest = np.sum(power[1:]) - power[tone_bin]
+    rest = np.sum(power[1:tone_bin]) + np.sum(power[tone_bin + 1:])
     if rest <= 0:
         raise RecordError("the record holds the tone alone, which no converter gives")
     return 10 * np.log10(power[tone_bin] / rest)

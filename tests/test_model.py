@@ -82,23 +82,33 @@ def test_garbled_loop_data_fails(damage):
 
 
 # SETTLING
-def exponential_step(tau=2.5e-9, start=2e-9, span=60e-9, height=-0.04):
-    time_s = np.linspace(0, span, 6001)
-    wave = 0.1 + height * np.where(time_s > start, 1 - np.exp(-(time_s - start) / tau), 0)
-    return time_s, wave
+def exponential_step(tau=2.5e-9, start=2e-9, span=60e-9, height=-0.04, tail=0.0, slow=6e-9):
+    """A step whose main part settles with tau, and an overshooting tail of the given size."""
+    time_s = np.linspace(0, span, 12001)
+    after = np.clip(time_s - start, 0, None)
+    shape = 1 - np.exp(-after / tau) + tail * np.exp(-after / slow) * (1 - np.exp(-after / tau))
+    return time_s, 0.1 + height * np.where(time_s > start, shape, 0)
 
 
-def test_settling_error_of_an_exponential():
+def test_main_time_constant_of_a_step():
     time_s, wave = exponential_step()
-    error, step = model.settling_error(time_s, wave, 2e-9, 19e-9)
-    assert error == pytest.approx(math.exp(-19 / 2.5), rel=2e-2)
-    assert step == pytest.approx(-0.04, rel=1e-3)
+    error, step = model.step_record(time_s, wave, 2e-9, 19e-9)
+    assert model.settling_tau(time_s, error, 2e-9) == pytest.approx(2.5e-9, rel=1e-3)
+    assert step == pytest.approx(-0.04, rel=1e-6)
+    assert error[np.searchsorted(time_s, 21e-9)] == pytest.approx(-math.exp(-19 / 2.5), rel=2e-2)
 
 
-def test_slower_step_leaves_more_error():
+def test_slower_step_gives_a_longer_time_constant():
     time_s, wave = exponential_step(tau=5e-9, span=150e-9)
-    error, _ = model.settling_error(time_s, wave, 2e-9, 19e-9)
-    assert error == pytest.approx(math.exp(-19 / 5), rel=2e-2)
+    error, _ = model.step_record(time_s, wave, 2e-9, 19e-9)
+    assert model.settling_tau(time_s, error, 2e-9) == pytest.approx(5e-9, rel=1e-3)
+
+
+def test_overshooting_tail_is_signed_and_leaves_the_main_time_constant():
+    time_s, wave = exponential_step(tau=1.5e-9, tail=0.01)
+    error, _ = model.step_record(time_s, wave, 2e-9, 19e-9)
+    assert model.settling_tau(time_s, error, 2e-9) == pytest.approx(1.5e-9, rel=0.05)
+    assert error[np.searchsorted(time_s, 21e-9)] == pytest.approx(0.01 * math.exp(-19 / 6), rel=0.05)
 
 
 @pytest.mark.parametrize("damage", ["unsettled", "short", "window", "flat"])
@@ -112,7 +122,13 @@ def test_bad_step_records_fail(damage):
         wave = np.full_like(wave, 0.1)
     window = 80e-9 if damage == "window" else 19e-9
     with pytest.raises(model.BenchError):
-        model.settling_error(time_s, wave, 2e-9, window)
+        model.step_record(time_s, wave, 2e-9, window)
+
+
+def test_step_that_never_falls_fails():
+    time_s = np.linspace(0, 60e-9, 601)
+    with pytest.raises(model.BenchError):
+        model.settling_tau(time_s, np.full(601, -0.5), 2e-9)
 
 
 def test_settling_window_from_phase_edges():
