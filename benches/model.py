@@ -186,6 +186,10 @@ def deck_loop(header, netlist):
     """The loop bench's circuit, with its differential breaks written out for the fit."""
     text = (BENCHES / "loop.sp").read_text()
     circuit = text[text.index("\n") + 1:text.index(".control")]
+
+    # The deck's own range would override the header's, since signoff drops it only from
+    # the decks that it runs itself.
+    circuit = re.sub(r"^\.param fast_range=.*$", "", circuit, flags=re.MULTILINE)
     return f"""keivo model bench: MDAC loop in PH2
 .include "{header}"
 .include "{netlist}"
@@ -460,6 +464,7 @@ def ota_offset_run(workdir, header, netlist):
     body = text[text.index("\n") + 1:]
     has_ota = re.search(r"^\.subckt\s+ota\b", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE)
     body = body.replace(".include ../cells/ota.spice", "" if has_ota else f'.include "{ROOT / "cells" / "ota.spice"}"')
+    body = re.sub(r"^\.param fast_range=.*$", "", body, flags=re.MULTILINE)
     run_deck(f'keivo model bench: OTA offset\n.include "{header}"\n.include "{netlist}"\n{body}', "offset.sp", workdir)
     log = (workdir / "offset.sp.log").read_text()
     match = re.search(r"^offset_mv = (\S+)", log, re.MULTILINE)
@@ -565,15 +570,15 @@ def window_sndr(path):
 # BENCH
 
 def parameters_at_corner(workdir, header, netlist, vdd, temp_c, fast, full):
-    """Model parameters from the block runs; offsets and noise only where the full set is asked."""
+    """Model parameters from the block runs; the thresholds and the noise only where the full set is asked."""
     a0, beta, crossover = loop_run(workdir, header, netlist)
     settle = phases_run(workdir, header, netlist, vdd, fast)
     tau, error = step_run(workdir, header, netlist, vdd, fast, settle)
     cs_cf, cd_cf, _ = capacitor_run(workdir, header, netlist)
     parameters = {"a0": a0, "beta": beta, "crossover_mhz": crossover / 1e6, "tau_ns": tau * 1e9,
                   "settle_ns": settle * 1e9, "step_error_ppm": error * 1e6, "cs_cf": cs_cf, "cd_cf": cd_cf}
+    parameters["offset_mv"] = ota_offset_run(workdir, header, netlist)
     if full:
-        parameters["offset_mv"] = ota_offset_run(workdir, header, netlist)
         parameters["thresholds_mv"] = threshold_run(workdir, header, netlist, vdd, fast)
         terms, total, _, _ = noise.estimate(workdir, header, netlist, vdd, temp_c, fast)
         parameters["noise_uv"] = total
