@@ -21,7 +21,6 @@ import wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-VREF = 0.5
 TCLK = {1: 50e-9, 0: 200e-9}
 LEAD = record.LEAD
 DAC_SWITCH = 0.5e-9  # DACEN to DAC switches settled, from the plan's timing table
@@ -177,7 +176,6 @@ def core_gain(workdir, header, netlist, fast, vdd):
     keep = fitted_points(conversion["code"])
     gain, error, _ = linefit.ramp_fit(vin[keep], conversion["code"][keep], clipped[keep])
     return gain, error, peak
-
 
 
 # LOOP GAIN AND FEEDBACK FACTOR
@@ -503,7 +501,6 @@ def threshold_run(workdir, header, netlist, vdd, fast):
 
     found = threshold_search.refine(decide, thresholds.IDEAL_MV, THRESHOLD_WINDOW_MV, THRESHOLD_STEPS, THRESHOLD_TRIES)
     return found - thresholds.IDEAL_MV
-
 
 
 # MODEL
