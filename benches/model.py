@@ -65,10 +65,10 @@ def deck_sections(text):
 
 # Segments of the ramp bench, whose thresholds are the ideal ones moved 25 mV outwards
 # and inwards in turn: k = 0 spans -37.5 to 37.5 mV, k = 1 up to 212.5 mV, k = 2 up to 287.5 mV.
-SEGMENTS = {0: (-0.0375, 0.0375, 4), 1: (0.0375, 0.2125, 5), 2: (0.2125, 0.2875, 4)}
+SEGMENTS = {0: (-0.0375, 0.0375, 3), 1: (0.0375, 0.2125, 4), 2: (0.2125, 0.2875, 3)}
 LEAD_IN = (-0.045, -1)
 EDGE_MARGIN = 0.004
-WARM_UP = 6
+WARM_UP = 4
 
 
 def gain_inputs():
@@ -310,16 +310,20 @@ def step_record(time_s, wave, start, window):
 
 
 def settling_tau(time_s, error, start, levels=(0.3, 0.03)):
-    """Time constant of the main settling: the time the error takes to fall from the first
-    level to the second, short of the final value, over the log of their ratio."""
+    """Time constant of the main settling: the time between the last instants at which the
+    error exceeds each of two levels, over the log of their ratio.
+
+    The last crossing of the magnitude follows the envelope, so ringing does not shorten
+    it, and a small tail below the second level does not lengthen it.
+    """
     instants = []
     for level in levels:
-        inside = np.flatnonzero((time_s > start) & (error >= -level))
-        if not inside.size or inside[0] == 0 or error[inside[0] - 1] >= -level:
-            raise BenchError(f"the step error never rises through -{level:g}")
-        index = inside[0]
-        share = (-level - error[index - 1]) / (error[index] - error[index - 1])
-        instants.append(time_s[index - 1] + share * (time_s[index] - time_s[index - 1]))
+        above = np.flatnonzero((time_s >= start) & (np.abs(error) > level))
+        if not above.size or above[-1] + 1 >= time_s.size:
+            raise BenchError(f"the step error never falls below {level:g} of the step")
+        index = above[-1]
+        share = (np.abs(error[index]) - level) / (np.abs(error[index]) - np.abs(error[index + 1]))
+        instants.append(time_s[index] + share * (time_s[index + 1] - time_s[index]))
     tau = (instants[1] - instants[0]) / math.log(levels[0] / levels[1])
     if not tau > 0:
         raise BenchError("the step error does not fall")

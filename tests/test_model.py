@@ -41,7 +41,7 @@ def test_gain_inputs_lie_inside_their_segments():
     for vin, level in model.gain_inputs():
         low, high, _ = model.SEGMENTS[level]
         assert low < vin < high
-    assert sum(model.fitted_points([level for _, level in model.gain_inputs()])) == 10
+    assert sum(model.fitted_points([level for _, level in model.gain_inputs()])) == 7
 
 
 # LOOP
@@ -125,6 +125,14 @@ def test_bad_step_records_fail(damage):
         model.step_record(time_s, wave, 2e-9, window)
 
 
+def test_ringing_step_gives_its_envelope():
+    time_s = np.linspace(0, 200e-9, 40001)
+    after = np.clip(time_s - 2e-9, 0, None)
+    wave = 0.1 - 0.04 * np.where(time_s > 2e-9, 1 - np.exp(-after / 6e-9) * np.cos(2 * np.pi * after / 4e-9), 0)
+    error, _ = model.step_record(time_s, wave, 2e-9, 60e-9)
+    assert model.settling_tau(time_s, error, 2e-9) == pytest.approx(6e-9, rel=0.15)
+
+
 def test_step_that_never_falls_fails():
     time_s = np.linspace(0, 60e-9, 601)
     with pytest.raises(model.BenchError):
@@ -182,3 +190,19 @@ def test_spice_numbers(word, value):
 def test_bad_spice_number_fails():
     with pytest.raises(model.BenchError):
         model.spice_number("w7u")
+
+
+# MODEL ARGUMENTS
+def test_model_arguments_carry_every_parameter():
+    parameters = {"cs_cf": 4.002, "cd_cf": 0.25, "a0": 4662.0, "beta": 0.1518, "tau_ns": 1.46, "settle_ns": 15.67,
+                  "offset_mv": -0.4, "noise_uv": 125.0, "thresholds_mv": np.array([-3.5, -1.5, -0.5, -0.5, 0.5, 0.5, 1.5, 3.5])}
+    arguments = model.model_arguments(parameters)
+    for name in ("cs_cf", "cd_cf", "a0", "beta", "tau_ns", "settle_ns", "offset_mv", "noise_uv"):
+        assert arguments[name] == parameters[name]
+    assert [arguments[f"th{index}_mv"] for index in range(8)] == [-3.5, -1.5, -0.5, -0.5, 0.5, 0.5, 1.5, 3.5]
+
+
+def test_model_arguments_without_offsets_are_zero():
+    arguments = model.model_arguments({"cs_cf": 4.0, "cd_cf": 0.25, "a0": 1e4, "beta": 0.2, "tau_ns": 1.0, "settle_ns": 19.0})
+    assert arguments["offset_mv"] == 0 and arguments["noise_uv"] == 0
+    assert all(arguments[f"th{index}_mv"] == 0 for index in range(8))

@@ -7,33 +7,35 @@ The model bench (`benches/model.py`) takes every parameter of the real-number st
 | a0 | the loop bench's circuit (MDAC held in PH2, loop broken at FBP and FBN), OTA gain at 100 Hz | |
 | beta | loop gain over OTA gain at 1 MHz | below about 300 kHz the bench's 10 Mohm on the summing nodes pull it down |
 | settle_ns | phase generator alone, from DACEN rising to 0.3 ns before PH2 falls, less 0.5 ns for the DAC switches | |
-| tau_ns | MDAC held in PH2 with the loops closed, 40 mV step on the references, time from 30% to 3% error over ln 10 | see below |
+| tau_ns | MDAC held in PH2 with the loops closed, 40 mV step on the references, time between the last instants at which the error exceeds 30% and 3% of the step, over ln 10 | see below |
 | cs_cf, cd_cf | MIM capacitors and wiring capacitance from each summing node to the plates of Cs, Cf and Cd in the netlist, each MIM geometry sized by an AC run of the kit's model at the corner | |
 | offset_mv | the otacm bench's DC loop on the schematic OTA, without mismatch | the sign is turned, because the OTA's positive input is the N-side summing node |
 | th0_mv to th7_mv | the thresholds bench's deck, each comparator on its own input, successive approximation in 1 mV bins | ss fast only |
 | noise_uv | the noise bench's estimate (.noise plus kT/C) at the corner's own temperature | ss fast only |
 
-The transistor gain comes from the ramp bench's core set-up, fed with a coarse ramp of 13 conversions through segments 0, 1 and 2 (4, 5 and 4 inputs) after six warm-up cycles. The segments span what the ramp bench's thresholds give them, 25 mV off the ideal ones in turn.
+The transistor gain comes from the ramp bench's core set-up, fed with a coarse ramp of 10 conversions through segments 0, 1 and 2 (3, 4 and 3 inputs) after four warm-up cycles. The segments span what the ramp bench's thresholds give them, 25 mV off the ideal ones in turn.
 
 ## Settling time constant
 
 We first took tau from the loop crossover, 1/(2 pi fu). At tt fast that is 2.70 ns (58.9 MHz), which leaves exp(-18.56/2.70) = 0.10% of settling error in the model's gain, and at ss fast 2.67 ns with a 15.67 ns window, 0.28%. The core shows neither. At tt fast its gain, 3.99750, is within 0.005% of cs_cf times the static factor a0 beta/(1 + a0 beta), 3.99734.
 
-A small closed-loop step shows why. The main part of the response settles with 1.27 ns at tt fast and 1.46 ns at ss fast, faster than 1/(2 pi fu), because the loop's second pole gives a well-damped pair of closed-loop poles. What is left at the end of the window is a slower tail that ends beyond the final value, not short of it:
+A small closed-loop step shows why. The main part of the response settles with 1.27 ns at tt fast and 1.46 ns at ss fast, faster than 1/(2 pi fu), because the loop's second pole gives a well-damped pair of closed-loop poles. In the slow range at tt the response rings (4% overshoot) and its envelope falls with 5.67 ns. The time between the last crossings of 30% and 3% of error follows that envelope, where the first crossings would follow the steep part of each ring and give 2.0 ns. What is left at the end of the window is a slower tail that ends beyond the final value, not short of it:
 
 | Corner, range | Window | Error left after the window | Tail |
 |---|---|---|---|
-| tt fast | 18.56 ns | +347 ppm | about 2.7 ns |
-| ss fast | 15.67 ns | +1408 ppm | about 5 to 6 ns |
+| tt fast | 18.56 ns | +348 ppm | about 2.7 ns |
+| ss fast | 15.67 ns | +1439 ppm | about 5 to 6 ns |
 | ff fast | 19.96 ns | -155 ppm | |
 
-(scratch runs of the bench's step deck, extracted core; positive is beyond the final value.)
+(`signoff sim signoff/keivo.toml model --corner tt`, and ss and ff, extracted core; positive is beyond the final value.)
 
 The model's factor 1 - exp(-settle/tau) can only lower the gain. We therefore take tau from the main part of the step, between 30% and 3% of error, and print the signed error after the window as `step_error_ppm` beside it. That error is not carried by the model.
 
 ## First conversion of a segment
 
-The ramp bench's record at ss fast shows the first sample of every segment 0.17 to 0.44 mV above the segment's line, and the others within 0.17 mV of it. It follows a residue from the far end of the previous segment, and the core keeps about 0.05% of the previous residue at ss (design note on residue memory). The model bench drops the first conversion of each segment from its fit. Taking the same points from the ramp bench's own records (CI run of this release) and dropping the first of each segment moves the gain from the full ramp's by -0.001 to +0.006% at every corner and range except ss fast, where it moves it by +0.041%. Keeping the first conversions moves it by -0.052% there.
+The ramp bench's record at ss fast shows the first sample of every segment 0.17 to 0.44 mV above the segment's line, and the others within 0.17 mV of it. It follows a residue from the far end of the previous segment, and the core keeps about 0.05% of the previous residue at ss (design note on residue memory). The model bench drops the first conversion of each segment from its fit. Taking the same points from the ramp bench's own records (CI run of this release) and dropping the first of each segment moves the gain from the full ramp's by -0.002 to +0.003% at every corner and range except ss fast, where it moves it by +0.043%. Keeping the first conversions moves it by about -0.05% there.
+
+Four warm-up cycles and 3, 4 and 3 inputs give the same gain as six warm-up cycles and 4, 5 and 4 inputs to within 0.0001 at tt and ss in the fast range (3.99745 against 3.99750, 4.00498 against 4.00485, scratch runs of the bench's core deck), in half the time.
 
 The memory itself stays in the transistor gain, as it does in the ramp bench's. On a ramp each conversion follows a residue lower by the same step, so 0.05% of memory raises the fitted slope by 0.05%.
 
@@ -45,4 +47,4 @@ The noise bench's PH1 AC run gives Cs = 1214.8 fF at tt, which includes coupling
 
 With these parameters the model's gain at ss fast is 3.99624 against the core's 4.00485, 0.215%, over the 0.2% of the specification (`signoff sim signoff/keivo.toml model --corner ss`). The static factor holds 0.14% of the difference, since the step tail leaves the core's residue 0.14% beyond its final value at the end of the window, and the memory about 0.05%. The ramp bench's own figure at ss fast, 4.00327, is 0.176% from the model.
 
-The model's settling term cannot carry an error beyond the final value. A signed settling error in the model, taken from the same step run, would bring it to 4.00187, 0.07% from the core.
+The model's settling term cannot carry an error beyond the final value. A signed settling error in the model, taken from the same step run, would bring it to 4.00199, 0.07% from the core.
