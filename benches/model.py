@@ -581,7 +581,7 @@ def parameters_at_corner(workdir, header, netlist, vdd, temp_c, fast, full):
     parameters["offset_mv"] = ota_offset_run(workdir, header, netlist)
     if full:
         parameters["thresholds_mv"] = threshold_run(workdir, header, netlist, vdd, fast)
-        terms, total, _, _ = noise.estimate(workdir, header, netlist, vdd, temp_c, fast)
+        _, total, _, _ = noise.estimate(workdir, header, netlist, vdd, temp_c, fast)
         parameters["noise_uv"] = total
     return parameters
 
@@ -649,6 +649,7 @@ def main():
     wrdata.figure("core_minutes", (core - blocks) / 60)
     wrdata.figure("model_minutes", (time.monotonic() - core) / 60)
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())
