@@ -45,6 +45,12 @@ The noise bench's PH1 AC run gives Cs = 1214.8 fF at tt, which includes coupling
 
 ## Model gain at ss fast
 
-With these parameters the model's gain at ss fast is 3.99624 against the core's 4.00485, 0.215%, over the 0.2% of the specification (`signoff sim signoff/keivo.toml model --corner ss`). The static factor holds 0.14% of the difference, since the step tail leaves the core's residue 0.14% beyond its final value at the end of the window, and the memory about 0.05%. The ramp bench's own figure at ss fast, 4.00327, is 0.176% from the model.
+With these parameters the model's gain at ss fast is 3.99624 against the core's 4.00498, 0.218%, over the 0.2% of the specification (`signoff sim signoff/keivo.toml model --corner ss`, extracted core). The step tail leaves the core's residue 0.144% beyond its final value at the end of the window, and the memory adds about 0.05%. The ramp bench's own figure at ss fast, 4.00327, is 0.176% from the model. Every other corner and range agrees within 0.12%:
 
-The model's settling term cannot carry an error beyond the final value. A signed settling error in the model, taken from the same step run, would bring it to 4.00199, 0.07% from the core.
+| Corner | Fast range, model / core | Slow range, model / core |
+|---|---|---|
+| tt | 3.99734 / 3.99745 (0.003%) | 3.99904 / 3.99726 (0.045%) |
+| ss | 3.99624 / 4.00498 (0.218%) | 3.99945 / 3.99472 (0.118%) |
+| ff | 3.99399 / 3.99269 (0.033%) | 3.99782 / 3.99560 (0.056%) |
+
+The model's settling term cannot carry an error beyond the final value. A signed settling error in the model, taken from the same step run, would bring it to 4.00199, 0.075% from the core.
