@@ -17,7 +17,7 @@ The transistor gain comes from the ramp bench's core set-up, fed with a coarse r
 
 ## Settling time constant
 
-We first took tau from the loop crossover, 1/(2 pi fu). At tt fast that is 2.70 ns (58.9 MHz), which leaves exp(-18.56/2.70) = 0.10% of settling error in the model's gain, and at ss fast 2.67 ns with a 15.67 ns window, 0.28%. The core shows neither. At tt fast its gain, 3.99750, is within 0.005% of cs_cf times the static factor a0 beta/(1 + a0 beta), 3.99734.
+We first took tau from the loop crossover, 1/(2 pi fu). At tt fast that is 2.70 ns (58.9 MHz), which leaves exp(-18.56/2.70) = 0.10% of settling error in the model's gain, and at ss fast 2.67 ns with a 15.67 ns window, 0.28%. The core shows neither. At tt fast its gain, 3.99745, is within 0.003% of cs_cf times the static factor a0 beta/(1 + a0 beta), 3.99734.
 
 A small closed-loop step shows why. The main part of the response settles with 1.27 ns at tt fast and 1.46 ns at ss fast, faster than 1/(2 pi fu), because the loop's second pole gives a well-damped pair of closed-loop poles. In the slow range at tt the response rings (4% overshoot) and its envelope falls with 5.67 ns. The time between the last crossings of 30% and 3% of error follows that envelope, where the first crossings would follow the steep part of each ring and give 2.0 ns. What is left at the end of the window is a slower tail that ends beyond the final value, not short of it:
 
@@ -35,7 +35,7 @@ The model's factor 1 - exp(-settle/tau) can only lower the gain. We therefore ta
 
 The ramp bench's record at ss fast shows the first sample of every segment 0.17 to 0.44 mV above the segment's line, and the others within 0.17 mV of it. It follows a residue from the far end of the previous segment, and the core keeps about 0.05% of the previous residue at ss (design note on residue memory). The model bench drops the first conversion of each segment from its fit. Taking the same points from the ramp bench's own records (CI run of this release) and dropping the first of each segment moves the gain from the full ramp's by -0.002 to +0.003% at every corner and range except ss fast, where it moves it by +0.043%. Keeping the first conversions moves it by about -0.05% there.
 
-Four warm-up cycles and 3, 4 and 3 inputs give the same gain as six warm-up cycles and 4, 5 and 4 inputs to within 0.0001 at tt and ss in the fast range (3.99745 against 3.99750, 4.00498 against 4.00485, scratch runs of the bench's core deck), in half the time.
+Four warm-up cycles and 3, 4 and 3 inputs give the same gain as six warm-up cycles and 4, 5 and 4 inputs to within 0.0002 at tt and ss in the fast range (3.99745 against 3.99750, 4.00498 against 4.00485, scratch runs of the bench's core deck), in half the time.
 
 The memory itself stays in the transistor gain, as it does in the ramp bench's. On a ramp each conversion follows a residue lower by the same step, so 0.05% of memory raises the fitted slope by 0.05%.
 
