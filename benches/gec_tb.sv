@@ -46,6 +46,7 @@ module gec_tb;
       .beta(0.2),
       .tau_ns(2.5),
       .settle_ns(19.0),
+      .tail_ppm(0.0),
       .offset_mv(offset_mv),
       .th0_mv(th_mv[0]),
       .th1_mv(th_mv[1]),

@@ -14,6 +14,7 @@ module model_tb;
   real beta = 0.2;
   real tau_ns = 2.5;
   real settle_ns = 19.0;
+  real tail_ppm = 0.0;
   real offset_mv = 0.0;
   real th_mv[8];
   real noise_uv = 0.0;
@@ -55,6 +56,7 @@ module model_tb;
       .beta(beta),
       .tau_ns(tau_ns),
       .settle_ns(settle_ns),
+      .tail_ppm(tail_ppm),
       .offset_mv(offset_mv),
       .th0_mv(th_mv[0]),
       .th1_mv(th_mv[1]),
@@ -102,6 +104,7 @@ module model_tb;
     void'($value$plusargs("beta=%f", beta));
     void'($value$plusargs("tau_ns=%f", tau_ns));
     void'($value$plusargs("settle_ns=%f", settle_ns));
+    void'($value$plusargs("tail_ppm=%f", tail_ppm));
     void'($value$plusargs("offset_mv=%f", offset_mv));
     for (int i = 0; i < 8; i++)
       if ($value$plusargs($sformatf("th%0d_mv=%%f", i), value)) th_mv[i] = value;

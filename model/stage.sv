@@ -14,6 +14,7 @@ module stage_model #(
     input  real               beta,
     input  real               tau_ns,
     input  real               settle_ns,
+    input  real               tail_ppm,   // slow settling tail left after the window, signed
     input  real               offset_mv,
     input  real               th0_mv,     // threshold errors, ascending threshold order
     input  real               th1_mv,
@@ -36,7 +37,7 @@ module stage_model #(
   localparam real Lsb = 1.0 / 1024;
 
   real finite_gain, settling, gain, scale;
-  real equations[6];  // inputs that gain and scale were last computed from
+  real equations[7];  // inputs that gain and scale were last computed from
   int state;
   logic seeded = 1'b0;
 
@@ -52,15 +53,17 @@ module stage_model #(
     // Recomputed only when an input moves, because every system function call is
     // slow in Icarus and a run takes millions of clocks.
     if (!seeded || cs_cf != equations[0] || a0 != equations[1] || beta != equations[2] ||
-        tau_ns != equations[3] || settle_ns != equations[4] || gain_force != equations[5]) begin
+        tau_ns != equations[3] || settle_ns != equations[4] || gain_force != equations[5] ||
+        tail_ppm != equations[6]) begin
       equations[0] = cs_cf;
       equations[1] = a0;
       equations[2] = beta;
       equations[3] = tau_ns;
       equations[4] = settle_ns;
       equations[5] = gain_force;
+      equations[6] = tail_ppm;
       finite_gain = a0 * beta / (1.0 + a0 * beta);
-      settling = 1.0 - $exp(-settle_ns / tau_ns);
+      settling = 1.0 - $exp(-settle_ns / tau_ns) + tail_ppm * 1e-6;
       gain = gain_force != 0.0 ? gain_force : cs_cf * finite_gain * settling;
       scale = gain / cs_cf;
     end
