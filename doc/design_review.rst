@@ -488,8 +488,12 @@ worked by hand, without simulations.
        73 to 76 deg with 0.5 pF on BCM and 56 to 58 deg with 1.35 pF (design
        note on the output common mode). These are scratch runs, not a CI
        bench.
-     - Listed in signoff/pending (replica-loop); startup at every corner shows
-       the settled common mode.
+     - The loop bench now breaks the replica loop at its own port (BCMR) in
+       PH1 with the refresh capacitors on BCM through their switches, and the
+       project row replica_phase_margin holds it at 45 deg or more (68.5 to
+       75.2 deg at tt, ss and ff in both ranges on the schematic bias with the
+       extracted core, `signoff sim signoff/keivo.toml loop --corner
+       tt,ss,ff`). Startup at every corner shows the settled common mode.
    * - G3
      - The replica's error pair has its gates at VCM = 0.55 V. At ss, 1.08 V,
        -40 C a pair in moderate inversion would push its tail into triode,

@@ -193,3 +193,68 @@ Start-up (Benches and CI time)
   the comparators' SR latches and the non-overlap latch leave their balanced
   power-up state, and every 100 ps around each rising CLK edge, whose end
   ngspice's pulse source can drop. It no longer sets rshunt.
+
+Changes of the model and logic cut
+==================================
+
+This cut built the GEC logic, the real-number model and their benches, and
+closed the last feedback loop that had no stability row. Figures are from the
+design notes on the GEC logic and the model's parameters.
+
+Bias (Blocks: bias)
+-------------------
+
+* The BCM replica's load copy takes its gate from a port of its own, BCMR, which
+  the stage ties to BCM. The loop bench breaks the replica's loop there
+  (Middlebrook, voltage and current injection) with the circuit parsed again in
+  PH1, when the CMFB's refresh capacitors hang on BCM, and a project row holds
+  its phase margin at 45 degrees or more in both ranges.
+
+GEC logic (GEC logic and model)
+-------------------------------
+
+* The dither bit and DITHER_EN of each sample wait three clocks, the latency
+  from a bit leaving to its backend code arriving. The window is 2^22 samples,
+  so the estimate is the negated sum shifted, and only the reciprocal needs a
+  divider: a restoring divider of 36 clocks once a window. The old gain and
+  reciprocal serve until both change at one edge.
+* An estimate outside 2 to 6 is refused and the old one kept.
+* After reset the history is unknown, so the first three codes are neither
+  summed nor given a dither term. The first window after reset counts.
+* The GEC bench runs windows of 2^16 samples, checks every estimate bit for bit
+  against a reference correlator and within 1.92% of the true gain (four sigma
+  at that window), and checks every rebuilt sample.
+
+Model (GEC logic and model)
+---------------------------
+
+* The settling factor is 1 - exp(-t/tau) + tail. tau comes from the main part
+  of a small closed-loop step on the references (30% to 3% of the error), not
+  from the loop crossover, which predicted a loss of 0.28% at ss fast that the
+  core does not show. The tail is the step's error after the window less what
+  the main pole leaves. At ss fast the residue ends about 0.14% beyond its final
+  value in a slow tail of 5 to 6 ns, which a single time constant can only
+  lower, and the model's gain missed the transistors' by 0.218% without it.
+* The capacitor ratios come from the netlist's MIM capacitors, sized by an AC
+  run of the kit's model at the corner, and the wiring from each summing node
+  to the plates.
+* The transistor gain comes from the core ramp set-up with ten conversions in
+  three segments after four warm-up cycles. The first conversion of each segment
+  is dropped, because it follows a residue from the far end of the previous
+  segment and the core keeps about 0.05% of it at ss.
+* The thresholds and the noise are simulated only at ss in the fast range,
+  where the SNDR rows are.
+* The planted model fault is a ladder segment drawn three times too long, not a
+  cut in the OTA bias. With GEC converged a slower loop lowers G and the dither
+  step alike, so SNDR would only fall through the backend's quantization, at a
+  gain near 1.3.
+
+Benches and CI time
+-------------------
+
+* The 2^22-sample model runs take about 7 minutes each in Icarus, so the model
+  bench takes about 14 minutes at ss in the fast range and 3 to 4 minutes
+  elsewhere. The flow takes about 10 minutes on two threads.
+* The configuration lists the long benches first (stage, ramp, start-up, model,
+  then the logic and the flow), so that the short runs fill the cores at the end.
+* make datasheet builds doc/datasheet.md from the values of a signoff run.

@@ -106,9 +106,11 @@ On a fresh Debian machine with the tools below, `sh setup.sh` installs what the 
 | `make sim CORNER=ss VDD=1.08 TEMP=-40 RANGE=slow` | The same at another corner, supply and temperature |
 | `make layout drc lvs pex` | Draws the MDAC core into `build/layout/mdac.gds` and runs the checks of `signoff/mdac.toml` |
 | `make signoff` | `signoff run signoff/keivo.toml` |
+| `make gec` | The GEC bench, the reset test and one run of the model top with its defaults |
+| `make flow` | The GEC logic through the OpenROAD flow |
+| `make datasheet RUN="..."` | `doc/datasheet.md` and its plots from the last `signoff run` in `build/signoff/keivo`, naming that run |
 | `make crossed` | The short benches at crossed corners of process, supply, temperature and passives (`signoff/crossed/keivo-crossed.toml`), run outside CI and recorded in the design note on crossed corners |
 
-`make gec` and `make datasheet` are not built yet (see `signoff/pending`).
 
 The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic for the layout, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`.
 
@@ -121,10 +123,14 @@ The dither bits of the transistor benches come from `rtl/dither_lfsr.sv` run in 
 | stage | Whole stage, two overrange cycles, then a 64-sample -1 dBFS coherent sine (bin 29), PN dither from the LFSR through a CMOS buffer | stage.sndr_db (rebuild fitted with the gain, clipped at +-0.5 V), stage.gain_fit, stage.power_mw, stage.stress_v, stage.peak_residue_mv, stage.code_margin_ns | 3 corners x 2 ranges | 22 to 36 |
 | ramp | MDAC core with its bootstraps, phase generator and bias, codes from bench drivers with thresholds 25 mV off in turn, comparator loads on GATEP, GATEN and LATCH, dither off; 128 samples fast, 64 slow | ramp.gain, ramp.line_error_mv, ramp.peak_residue_mv | 3 x 2 | 19 to 30 |
 | thresholds | Eight comparators on one ladder, successive approximation in one ngspice session (eight steps over +-128 mV), then a pass with one shared input (three steps over +-4 mV), 1 mV bins | thresholds.error_mv (shared input), error_own_mv, kick_mv | 3 x 2 x 5 samples | 3.5 to 6 |
-| loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db | 3 x 2 | under 1 |
+| loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI; then in PH1, the BCM replica loop broken at BCM/BCMR | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db, loop.replica_pm_deg | 3 x 2 | under 1 |
 | noise | MDAC in PH2, .noise plus the sampled kT/C terms | noise.input_uv and each term | 3 x 2 at 105 C | under 1 |
 | startup | Whole stage, VDD and the references ramped from zero in 100 ns through 1 ohm, clock running, mid-scale input, time points forced through the ramp and around each rising CLK edge | startup.cm_error_mv, startup.diff_error_mv | 3 x 2 | 10 to 20 |
 | otacm | OTA and bias with mismatch, common-mode feedback closed at DC | otacm.stage2_ratio, otacm.offset_mv | 3 x 2 x 5 samples | under 0.1 |
+| model | Block runs for the model's parameters (loop gain, closed-loop step, phase timing, capacitors, OTA offset; thresholds and noise at ss fast), the MDAC core's gain from ten conversions, then the real-number stage with the GEC logic in Icarus (2^22 converging samples and a 2^14-point window at ss fast) | model.gain_error_pct, model.sndr_db, model.gec_error_pct, model.gec_benefit_db and every parameter | 3 x 2 | 3 to 4, 14 at ss fast |
+| gec | The stage model and the GEC logic with 2^16-sample windows: gains 3.85, 4.00 and 4.02, dither off, enable toggled, reset in mid-run, every estimate against a reference correlator | gec.failures | once | 1.5 |
+| reset | The GEC logic alone in Icarus, every output checked for unknowns from the first reset on | reset.unknown_outputs | once | under 0.1 |
+| flow | rtl/gec.sv through the stock OpenROAD flow at 50 ns, then timed with the slow and fast Liberty and a 5% derate | flow.setup_slack_ns, flow.hold_slack_ns, flow.violations | once | 10 |
 
 Every transient deck runs trapezoidal integration at reltol 5e-4 with KLU and forces a time point every 100 ps around each LATCH edge (design note on the LATCH time step). The minutes are wall times of single runs with the other cores busy, from the runs named in the results. The CI wall time of this release was not measured, since its clean-clone run was stopped early. From these minutes a whole CI run takes about 90 to 100 minutes on 8 cores, over the 30-minute aim (listed in `signoff/pending`).
 
@@ -135,7 +141,9 @@ Every transient deck runs trapezoidal integration at reltol 5e-4 with KLU and fo
 | cells/ | One block a file: bootstrap, comparator, ladder, flash (parent), mdac (drawn core) with ota and cmfb, mdacdrive, bias, phases, stage (parent) |
 | layout/ | Magic Tcl that draws mdac from the kit's generators, the EXTBlock step for the rppd and the picture script |
 | benches/ | ngspice decks, the bench drivers and breakpoint source, the dither bit generator, and the Python measurement scripts |
-| rtl/ | PN generator of the dither |
+| rtl/ | PN generator of the dither and the GEC correlator |
+| model/ | Real-number stage with the ideal 10-bit backend |
+| flow/ | The OpenROAD flow configuration and its script |
 | signoff/ | Configurations, locked limits, pending list, and the crossed-corner configuration run outside CI |
 | tests/ | pytest of the measurement code, cases/, fixtures/ and the planted faults in faults/ |
-| doc/ | Design review table, plan changes, design notes and the layout picture |
+| doc/ | Datasheet and its generator, design review table, plan changes, design notes, the layout picture |
