@@ -523,7 +523,9 @@ def threshold_run(workdir, header, netlist, vdd, fast):
 MODEL_SOURCES = ("rtl/dither_lfsr.sv", "rtl/gec.sv", "model/stage.sv", "benches/model_tb.sv")
 TONE_BIN = 7457
 WINDOW = 16384
-CONVERGE = 1 << 22
+# The first estimate reaches the rebuild about 40 clocks after its window closes (three
+# clocks of latency and the divider's 36), so the recorded window starts 64 later.
+CONVERGE = (1 << 22) + 64
 SHORT = 1024
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 
@@ -634,7 +636,7 @@ def main():
         model_gain = figures["model_gain"]
         results = {"gain_error_pct": 100 * abs(model_gain - transistor) / transistor}
         if full:
-            converged, window = run_model(workdir, program, dict(arguments, samples=CONVERGE, window=WINDOW), "model_gec")
+            converged, window = run_model(workdir, program, dict(arguments, samples=CONVERGE, window=WINDOW, trace="gec_trace.txt"), "model_gec")
             results["sndr_db"] = window_sndr(window)
             results["gec_error_pct"] = 100 * abs(converged["gec_gain"] - converged["model_gain"]) / converged["model_gain"]
             _, with_gec = run_model(workdir, program, dict(arguments, gain=3.85, samples=CONVERGE, window=WINDOW), "model_low_gec")

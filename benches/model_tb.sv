@@ -28,6 +28,7 @@ module model_tb;
   int dither_en_arg = 1;
   int gec_en = 1;
   string out = "model_window.txt";
+  string trace = "";  // optional file for the correlation estimate as samples accumulate
 
   logic clk = 1'b0;
   logic rst_n;
@@ -95,6 +96,10 @@ module model_tb;
   int ones;
   real value;
   int file;
+  int trace_file = 0;
+  longint correlated = 0;
+  longint dithered = 0;
+  longint next_trace = 1024;
 
   initial begin
     for (int i = 0; i < 8; i++) th_mv[i] = 0.0;
@@ -125,6 +130,10 @@ module model_tb;
     period_ns = 1e3 / fs_mhz;
     file = $fopen(out, "w");
     if (file == 0) $fatal(1, "cannot write %s", out);
+    if ($value$plusargs("trace=%s", trace)) begin
+      trace_file = $fopen(trace, "w");
+      if (trace_file == 0) $fatal(1, "cannot write %s", trace);
+    end
 
     rst_n = 1'b0;
     #(period_ns / 4) rst_n = 1'b1;
@@ -161,6 +170,17 @@ module model_tb;
       if (recorded == window) finish_run();
     end
 
+    // The correlation over the first N dithered samples is the estimate that a window
+    // of N samples would give, so its trace shows the convergence.
+    if (trace_file != 0 && dither_sign != 0) begin
+      correlated += code * dither_sign;
+      dithered++;
+      if (dithered == next_trace) begin
+        $fdisplay(trace_file, "%0d %.9e", dithered, -real'(correlated) / (32.0 * dithered));
+        next_trace *= 2;
+      end
+    end
+
     previous_flash = flash;
     previous_sign = dither_sign;
     previous_code = code;
@@ -173,6 +193,7 @@ module model_tb;
 
   task automatic finish_run();
     $fclose(file);
+    if (trace_file != 0) $fclose(trace_file);
     $display("model_gain = %.6f", stage.gain);
     $display("gec_gain = %.6f", real'(gec_gain) / 65536.0);
     $display("samples = %0d", samples);

@@ -530,3 +530,107 @@ bins, the shield's clock coupling (about 6.6 mV for the worst uncancelled
 1 fF) or the removal of rshunt. It did not check the 200 ps LATCH spacing at ff
 and ss against a tight reference, the start-up time-point window against every
 corner, or falling CLK edges, which the start-up deck does not force.
+
+Review of the model and logic cut
+---------------------------------
+
+The changes of this cut (the last section of the plan changes note) were given,
+with the specification and the plan, to a reviewer who had no part in them and
+worked by hand, without simulations or code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - M1
+     - The tail is written as the step's error less what the main pole
+       leaves. Read as a shortfall, a residue that ends beyond its final value
+       gives the tail the wrong sign: at ss fast the factor becomes 0.99704
+       against the transistors' 1.0014, a 0.44% miss.
+     - blocks a row if built so
+     - The bench takes the error signed, positive beyond the final value, and
+       the tail is that error plus exp(-t/tau), with the same window in the
+       step run and in the model. The plan changes note now says so.
+     - tests/test_model.py (tails of both signs and a single pole); model
+       bench at every corner and range.
+   * - M2
+     - The core keeps about 0.05% of the previous residue at ss. On a ramp
+       that raises the fitted slope by the same amount, which the model does
+       not carry, so a quarter of the 0.2% model-gain budget goes to a known
+       bias.
+     - costs margin
+     - Accepted. The memory stays in the transistor gain, as in the ramp
+       bench's figure, and the first conversion of each segment is dropped.
+       The model-gain figures with the tail are in the README.
+     - model_gain at every corner and range.
+   * - M3
+     - The planted ladder fault also moves the thresholds, and a segment near
+       the middle of the ladder would fail the threshold row as well as the
+       model's SNDR.
+     - minor
+     - Accepted. The fault is a slip on the top segment; it moves the model's
+       SNDR past its limit, which is what the fault must show, and a fault
+       entry runs only the row that it names.
+     - The fault run of spec:sndr at ss fast.
+   * - M4
+     - With a free-running window, a DITHER_EN return early in a window leaves
+       a partial sum (0.75 of the gain) inside the accepted range of 2 to 6.
+     - blocks gec_bench if built so
+     - Not the case in gec.sv: a low delayed enable clears the count with the
+       accumulator, so the window restarts on the return, and the first whole
+       window after it is dropped.
+     - gec_bench, dither off and enable toggled.
+   * - M5
+     - If the enable delay resets to off, the first window after reset is
+       dropped as a dither return, and a 2^22-sample model run measures SNDR
+       at the reset gain of 4.
+     - blocks sndr if built so
+     - Not the case: reset marks the history unknown, the first three codes
+       are neither summed nor given a dither term, and the first window after
+       reset counts. The model bench's GEC estimate is 0.05% from the model's
+       gain at ss fast.
+     - gec_reset; gec_bench reset mid-run; model.gec_error_pct.
+   * - M6
+     - The model bench at ss fast also runs the block runs, the thresholds and
+       the noise, so it takes 20 to 24 minutes and adds 40 to 64 CPU minutes
+       to CI with the flow and the model fault.
+     - costs CI time
+     - The measured minutes of each bench and the CI wall time are in the
+       README. CI time stays listed in signoff/pending.
+     - CI wall time in the README.
+   * - M7
+     - The new reciprocal reaches the rebuild about 40 clocks after the window
+       closes, so a record that starts at sample 2^22 holds about 40 samples
+       rebuilt at the reset gain.
+     - minor
+     - The model bench now records its window from sample 2^22 + 64.
+     - model.sndr_db, gec_benefit_db.
+   * - M8
+     - A stuck estimate at 4 passes the bench's 1.92% tolerance at gains from
+       3.923 to 4.077.
+     - minor
+     - The bench runs a gain of 3.85, 3.9% from 4, and checks every estimate
+       bit for bit against its reference correlator. The planted dither-delay
+       fault gives 11 failures.
+     - gec_bench and its fault.
+   * - M9
+     - The three-clock latency is checked against the model only; a slip
+       against the transistor stage's alignment would stay green.
+     - minor
+     - The latency is a parameter of gec.sv and belongs to the backend that
+       follows the stage. The stage bench checks its recorded dither bits
+       against the LFSR's own sequence.
+     - stage (dither check); gec_bench.
+
+The reviewer found the estimator arithmetic, the divider and its hand-over, the
+dither timing in the stage, the SNDR budget, the choice of fault, the absence
+of slewing on full steps and the finite-gain term sound. For the replica loop it
+asked for one run in PH2 to show that PH1 is the worse phase. With the replica
+loop broken in PH2 instead (scratch copies of the loop bench's deck), the margin
+was 86.9 deg at tt fast and 86.1 deg at ff slow, against 72.8 and 68.5 deg in
+PH1.

@@ -231,8 +231,10 @@ Model (GEC logic and model)
 * The settling factor is 1 - exp(-t/tau) + tail. tau comes from the main part
   of a small closed-loop step on the references (30% to 3% of the error), not
   from the loop crossover, which predicted a loss of 0.28% at ss fast that the
-  core does not show. The tail is the step's error after the window less what
-  the main pole leaves. At ss fast the residue ends about 0.14% beyond its final
+  core does not show. The tail is the step's signed error after the window,
+  positive where the residue ends beyond its final value, plus the
+  exp(-t/tau) that the main pole leaves short, with the same t in the step run
+  and in the model. At ss fast the residue ends about 0.14% beyond its final
   value in a slow tail of 5 to 6 ns, which a single time constant can only
   lower, and the model's gain missed the transistors' by 0.218% without it.
 * The capacitor ratios come from the netlist's MIM capacitors, sized by an AC

@@ -59,3 +59,16 @@ def test_spectrum_of_a_clean_record_peaks_at_its_bin():
     spectrum = datasheet.stage_spectrum({"code": code, "dither": dither, "residue_v": residue}, cycles)
     assert int(np.argmax(spectrum)) == cycles
     assert spectrum[cycles] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_trace_is_read_and_checked(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("1024 3.9\n2048 3.95\n4096 3.97\n8192 3.99\n")
+    samples, estimate = datasheet.read_trace(path)
+    assert list(samples) == [1024, 2048, 4096, 8192] and estimate[-1] == 3.99
+    path.write_text("2048 3.9\n1024 3.95\n4096 3.97\n8192 3.99\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_trace(path)
+    path.write_text("1024 3.9\n2048 x\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_trace(path)

@@ -29,7 +29,7 @@ A small closed-loop step shows why. The main part of the response settles with 1
 
 (`signoff sim signoff/keivo.toml model --corner tt`, and ss and ff, extracted core; positive is beyond the final value.)
 
-The model's factor 1 - exp(-settle/tau) can only lower the gain. We therefore take tau from the main part of the step, between 30% and 3% of error, and print the signed error after the window as `step_error_ppm` beside it. That error is not carried by the model.
+The model's factor 1 - exp(-settle/tau) can only lower the gain. We therefore take tau from the main part of the step, between 30% and 3% of error, and print the signed error after the window as `step_error_ppm` beside it. The model carries what the main pole does not as a tail (see the last section).
 
 ## First conversion of a segment
 
@@ -45,7 +45,9 @@ The noise bench's PH1 AC run gives Cs = 1214.8 fF at tt, which includes coupling
 
 ## Model gain at ss fast
 
-With these parameters the model's gain at ss fast is 3.99624 against the core's 4.00498, 0.218%, over the 0.2% of the specification (`signoff sim signoff/keivo.toml model --corner ss`, extracted core). The step tail leaves the core's residue 0.144% beyond its final value at the end of the window, and the memory adds about 0.05%. The ramp bench's own figure at ss fast, 4.00327, is 0.176% from the model. Every other corner and range agrees within 0.12%:
+### What failed
+
+With the settling factor 1 - exp(-settle/tau) alone, the model's gain at ss fast was 3.99624 against the core's 4.00498, 0.218%, over the 0.2% of the specification (`signoff sim signoff/keivo.toml model --corner ss`, extracted core). Every other corner and range agreed within 0.12%.
 
 | Corner | Fast range, model / core | Slow range, model / core |
 |---|---|---|
@@ -53,4 +55,22 @@ With these parameters the model's gain at ss fast is 3.99624 against the core's 
 | ss | 3.99624 / 4.00498 (0.218%) | 3.99945 / 3.99472 (0.118%) |
 | ff | 3.99399 / 3.99269 (0.033%) | 3.99782 / 3.99560 (0.056%) |
 
-The model's settling term cannot carry an error beyond the final value. A signed settling error in the model, taken from the same step run, would bring it to 4.00199, 0.075% from the core.
+### Cause
+
+The step run shows it. At the end of the ss fast window the core's residue stands 1439 ppm beyond its final value, in a slow tail of 5 to 6 ns, while the main pole alone would leave it 22 ppm short. A factor of the form 1 - exp(-t/tau) can only lower the gain, so no tau carries that tail. The core's memory of the previous residue adds about 0.05% on a ramp, which the model does not carry either.
+
+### Fix
+
+The settling factor is now 1 - exp(-settle/tau) + tail, where the tail is the step's signed error after the window plus the exp(-settle/tau) that the main pole leaves short (`tail_ppm`, positive beyond the final value). The step run and the model use the same window. The memory stays out of the model.
+
+### Result
+
+`signoff sim signoff/keivo.toml model --corner tt,ss,ff --out /tmp/lead/modelchk -j 3` (extracted core), model against core:
+
+| Corner | Fast range: tail, model / core | Slow range: tail, model / core |
+|---|---|---|
+| tt | +349 ppm, 3.99873 / 3.99745 (0.032%) | +2 ppm, 3.99905 / 3.99726 (0.045%) |
+| ss | +1461 ppm, 4.00208 / 4.00498 (0.072%) | +7 ppm, 3.99947 / 3.99472 (0.119%) |
+| ff | +211 ppm, 3.99483 / 3.99269 (0.054%) | +71 ppm, 3.99811 / 3.99560 (0.063%) |
+
+At ss fast the same run gave sndr_db 66.82 dB, gec_error_pct 0.051% and gec_benefit_db 21.12 dB. The ss fast run took 9.1 minutes with three runs sharing the machine, and the others 3.1 to 4.1 minutes. Its recorded window still started at sample 2^22; it now starts 64 samples later, after the first estimate has reached the rebuild (design review, M7).
