@@ -112,7 +112,7 @@ On a fresh Debian machine with the tools below, `sh setup.sh` installs what the 
 | `make crossed` | The short benches at crossed corners of process, supply, temperature and passives (`signoff/crossed/keivo-crossed.toml`), run outside CI and recorded in the design note on crossed corners |
 
 
-The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic for the layout, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`.
+The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic for the layout, Icarus Verilog, Yosys and OpenROAD with the stock flow under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`.
 
 The dither bits of the transistor benches come from `rtl/dither_lfsr.sv` run in Icarus at build time and are driven into DITHER through a CMOS buffer. The LFSR does not act inside the ngspice run, because d_cosim advanced it again on every rejected time step. Every stage run checks its recorded bits against the LFSR's own sequence.
 
