@@ -502,18 +502,7 @@ def threshold_run(workdir, header, netlist, vdd, fast):
     session = thresholds.Session(workdir / "thresholds.log")
     session.command(f"source {path}")
 
-    def decide(inputs_mv):
-        for index, value in enumerate(inputs_mv):
-            session.command(f"alterparam vin{index}={value / 1000:.7g}")
-        session.command("reset")
-        session.command(f"tran 20p {stop:.6g} 0 {thresholds.MAX_STEP:.3g}")
-        times = session.vector("time")
-        if abs(times[-1] - stop) > 1e-12:
-            raise BenchError(f"threshold transient ended at {times[-1]:.4g} s, not {stop:.4g} s")
-        answer = np.array([threshold_search.decision(session.vector(f"v(out{index})")[-1], vdd) for index in range(8)])
-        session.command("destroy all")
-        return answer
-
+    decide = thresholds.own_input_decider(session, stop, vdd)
     found = threshold_search.refine(decide, thresholds.IDEAL_MV, THRESHOLD_WINDOW_MV, THRESHOLD_STEPS, THRESHOLD_TRIES)
     return found - thresholds.IDEAL_MV
 

@@ -233,6 +233,24 @@ class Session:
         return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
 
 
+def own_input_decider(session, stop, vdd):
+    """The search's decision for eight own inputs: one transient from a reset, then each output."""
+
+    def decide(inputs_mv):
+        for index, value in enumerate(inputs_mv):
+            session.command(f"alterparam vin{index}={value / 1000:.7g}")
+        session.command("reset")
+        session.command(f"tran 20p {stop:.6g} 0 {MAX_STEP:.3g}")
+        times = session.vector("time")
+        if abs(times[-1] - stop) > 1e-12:
+            raise SimulationError(f"transient ended at {times[-1]:.4g} s, not {stop:.4g} s")
+        answer = np.array([decision(session.vector(f"v(out{index})")[-1], vdd) for index in range(len(TAPS))])
+        session.command("destroy all")
+        return answer
+
+    return decide
+
+
 def main():
     environment = os.environ
     try:
@@ -252,17 +270,7 @@ def main():
         session = Session(folder / "ngspice.log")
         session.command(f"source {path}")
 
-        def decide(inputs_mv):
-            for index, value in enumerate(inputs_mv):
-                session.command(f"alterparam vin{index}={value / 1000:.7g}")
-            session.command("reset")
-            session.command(f"tran 20p {stop:.6g} 0 {MAX_STEP:.3g}")
-            times = session.vector("time")
-            if abs(times[-1] - stop) > 1e-12:
-                raise SimulationError(f"transient ended at {times[-1]:.4g} s, not {stop:.4g} s")
-            answer = np.array([decision(session.vector(f"v(out{index})")[-1], vdd) for index in range(len(TAPS))])
-            session.command("destroy all")
-            return answer
+        decide = own_input_decider(session, stop, vdd)
 
         found = search(decide, IDEAL_MV - WINDOW_MV, IDEAL_MV + WINDOW_MV, STEPS)
         _, worst_own, _ = worst_error(found, IDEAL_MV)
