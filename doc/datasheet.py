@@ -20,6 +20,10 @@ VREF = 0.5
 # Benches whose figures come from the model or the logic, not from a netlist
 MODEL_BENCHES = {"model": "model", "gec": "logic", "reset": "logic", "flow": "logic (OpenROAD flow)"}
 
+# Benches that simulate the drawn MDAC core from its extraction, with the other cells as
+# schematics. signoff's values call every such run a schematic one, since most cells are.
+EXTRACTED_CORE = {"stage", "ramp", "loop", "noise", "startup"}
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -60,7 +64,7 @@ def source(spec, measured):
     if bench in MODEL_BENCHES:
         return MODEL_BENCHES[bench]
     kinds = sorted({netlist for _, _, _, netlist in measured})
-    label = " and ".join(kinds)
+    label = "extracted core" if bench in EXTRACTED_CORE else " and ".join(kinds)
     if bench == "noise":
         label += ", estimate from .noise plus sampled kT/C"
     return label
@@ -106,10 +110,11 @@ def performance_table(specs, measured):
 
 
 def corner_table(specs, measured):
-    lines = ["| Row | Where | Value | Netlist |", "|---|---|---|---|"]
+    lines = ["| Row | Where | Value | Source |", "|---|---|---|---|"]
     for spec in specs:
         for where, value, unit, netlist in measured.get(spec["name"], []):
-            lines.append(f"| {spec['name']} | {where} | {value:.5g} {unit} | {netlist} |")
+            label = "extracted core" if spec["figure"].split(".")[0] in EXTRACTED_CORE else netlist
+            lines.append(f"| {spec['name']} | {where} | {value:.5g} {unit} | {label} |")
     return lines
 
 
@@ -230,10 +235,11 @@ def plot_convergence(folder, out, pyplot):
     pyplot.close(figure)
 
 
-def commit():
+def commit(folder):
+    """The commit of the clone that the run folder lies in."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=folder, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git: {error}") from None
     return head + (" with local changes" if dirty else "")
@@ -263,8 +269,9 @@ def build(folder, run, doc):
         "the input and the flash level by four. A one-bit pseudo-random dither of a quarter flash step rides on "
         "the residue, so that the GEC logic can measure the interstage gain in the background and rescale the residue.",
         "",
-        f"Every figure below comes from {run} (commit {commit()}). The Source column says whether a figure comes "
-        "from the transistor schematic, the schematic with the extracted MDAC core, the real-number model or the logic. "
+        f"Every figure below comes from {run} (commit {commit(folder)}). The Source column says whether a figure comes "
+        "from the transistor schematics alone, from the extracted MDAC core with the other cells as schematics "
+        "(extracted core), from the real-number model or from the logic. "
         "The noise figure is an estimate from .noise plus the sampled kT/C terms, because ngspice has no periodic noise "
         "analysis and its devices are silent in transient.",
         "",

@@ -257,6 +257,9 @@ Benches and CI time
 * The 2^22-sample model runs take about 7 minutes each in Icarus, so the model
   bench takes about 14 minutes at ss in the fast range and 3 to 4 minutes
   elsewhere. The flow takes about 10 minutes on two threads.
-* The configuration lists the long benches first (stage, ramp, start-up, model,
-  then the logic and the flow), so that the short runs fill the cores at the end.
+* signoff starts the runs in the order of the specification's rows, not in the
+  order of the configuration's benches: in the CI run of this release the stage
+  and ramp runs took the cores first, then the loop and thresholds runs, and the
+  model and start-up runs came after them. The order of the benches in the
+  configuration therefore does not shorten CI.
 * make datasheet builds doc/datasheet.md from the values of a signoff run.

@@ -72,3 +72,11 @@ def test_trace_is_read_and_checked(tmp_path):
     path.write_text("1024 3.9\n2048 x\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_trace(path)
+
+
+def test_source_names_the_extracted_core_and_the_model():
+    measured = [("tt", 1.0, "", "schematic")]
+    assert datasheet.source({"figure": "ramp.gain"}, measured) == "extracted core"
+    assert datasheet.source({"figure": "thresholds.error_mv"}, measured) == "schematic"
+    assert datasheet.source({"figure": "model.sndr_db"}, measured) == "model"
+    assert "kT/C" in datasheet.source({"figure": "noise.input_uv"}, measured)

@@ -48,49 +48,43 @@ The references and IREF are made from VDD on the chip and must never stand above
 
 ## Results
 
-Every figure below names its run (last column, listed under the table). "Extracted" means the MDAC core is its Magic extraction (fingers merged into multiplied instances) and the other cells are schematics with junction areas and wire estimates; "schematic" means every cell is a schematic. Noise is at 105 C, as the row asks; the others are at the corner's own supply and temperature (tt 1.2 V 27 C, ss 1.08 V -40 C with wcs passives, ff 1.32 V 105 C with bcs passives). The noise figure is an estimate from .noise on the extracted core plus the sampled kT/C terms, not a transient noise result.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 10ac6a0 on 2026-12-21 (85 minutes on 8 cores), which differs from this release only in documents, the datasheet's generator and its tests, and the pending list. "Extracted" means the MDAC core is its Magic extraction (fingers merged into multiplied instances) and the other cells are schematics with junction areas and wire estimates; "schematic" means every cell is a schematic; "model" is the real-number stage and "logic" the GEC logic. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 105 C, bcs passives); noise is at 105 C, as its row asks. The noise figure is an estimate from .noise on the extracted core plus the sampled kT/C terms, not a transient noise result. The datasheet (`doc/datasheet.md`) lists every value of the same run by corner.
 
-| Row | Limit | Corner, range | Figure | Source | Run |
-|---|---|---|---|---|---|
-| stage_typical, stage_corners | at least 62 dB | tt / ss / ff fast | 73.22 / 63.03 / 75.04 dB (fitted gain 3.9915 / 3.9958 / 3.9868) | extracted | CI |
-| | | tt / ss / ff slow | 83.31 / 74.65 / 83.52 dB (fitted gain 3.9914 / 3.9887 / 3.9892) | extracted | CI |
-| interstage_gain | 3.85 to 4.02 | tt fast / slow | 3.9973 / 3.9973 | extracted | CI |
-| | | ss fast / ff fast / ss slow / ff slow | 4.0033 / 3.9924 / 3.9949 / 3.9956 | extracted | CI |
-| residue_linearity | at most 0.5 mV | tt fast / slow | 0.034 / 0.013 mV | extracted | CI |
-| | | ss fast / ff fast / ss slow / ff slow | 0.444 / 0.018 / 0.055 / 0.015 mV | extracted | CI |
-| ota_phase_margin | at least 55 deg | tt, ss, ff, both ranges | 62.1 (ff slow) to 75.0 deg | extracted | E, F |
-| cm_phase_margin | at least 45 deg | tt, ss, ff, both ranges | 93.9 (ss fast) to 108.2 deg | extracted | E, F |
-| flash_threshold (5 samples, shared input) | at most 25 mV | tt fast | 4 to 9 mV | schematic | CI |
-| | | tt, ss, ff, both ranges | 2.5 to 9.0 mV at 0.5 mV bins, worst at ff slow | schematic | C |
-| input_noise | at most 180 uV | tt fast / slow | 165.9 / 165.2 uV | extracted | F |
-| | | ss fast / slow | 158.1 / 157.5 uV | extracted | F |
-| | | ff fast / slow | 176.1 / 175.2 uV | extracted | F |
-| power_fast, power_slow | 6 mW, 2 mW | tt | 4.10 mW fast, 1.12 mW slow (ss 3.31 / 0.92, ff 4.62 / 1.31) | extracted | CI |
-| startup | at most 20 mV | tt / ss / ff fast | 4.1 / 0.3 / 7.7 mV | extracted | H |
-| | | tt / ss / ff slow | 1.6 / 1.3 / 2.5 mV | extracted | H |
-| startup_differential (project row) | at most 20 mV | tt, ss, ff, both ranges | 0.019 to 0.130 mV | extracted | H |
-| device_stress (project row) | at most 1.5 V | tt / ss / ff fast | 1.241 / 1.258 / 1.372 V | extracted | CI |
-| stage_peak_residue (project row) | at most 500 mV | tt / ss / ff fast | 378.5 / 382.0 / 375.8 mV | extracted | CI |
-| code_margin (project row) | at least 0.2 ns | tt / ss / ff fast | 0.80 / 1.00 / 0.68 ns | extracted | CI |
-| ota_stage2_current (project row, 5 samples) | 0.3 to 0.7 | tt, ss, ff, both ranges | 0.396 to 0.535 before the BCM replica; tt 0.501 to 0.572 after it | schematic OTA | F, S |
-| ota_offset (project row, 5 samples) | +-2 mV | tt, ss, ff, both ranges | -1.26 to 1.79 mV (ff fast) before the BCM replica; -1.01 to 2.17 mV after it, missed at ff fast with new draws (pending) | schematic OTA | F, M |
-| mdac drc, lvs, pex | clean, match | | match, about 201,000 um2 | layout | E |
+| Row | Limit | Figures, tt / ss / ff | Source |
+|---|---|---|---|
+| stage_typical, stage_corners | at least 62 dB | fast 73.22 / 63.03 / 75.04 dB; slow 83.31 / 74.65 / 83.52 dB | extracted |
+| interstage_gain | 3.85 to 4.02 | fast 3.997 / 4.003 / 3.992; slow 3.997 / 3.995 / 3.996 | extracted |
+| residue_linearity | at most 0.5 mV | fast 0.034 / 0.444 / 0.018 mV | extracted |
+| ota_phase_margin | at least 55 deg | fast 72.5 / 74.9 / 65.4 deg; slow 64.3 / 64.4 / 62.0 deg | extracted |
+| cm_phase_margin | at least 45 deg | fast 104.1 / 95.2 / 107.4 deg; slow 106.7 / 99.2 / 108.9 deg | extracted |
+| flash_threshold (5 samples, shared input) | at most 25 mV | fast 4 to 9 / 5 to 7 / 6 to 13 mV; slow 4 to 7 / 5 to 7 / 5 to 9 mV | schematic |
+| input_noise | at most 180 uV | fast 165.9 / 158.1 / 176.2 uV; slow 165.2 / 157.5 / 175.2 uV | extracted, estimate |
+| power_fast, power_slow | 6 mW, 2 mW | tt 4.10 mW fast, 1.12 mW slow | extracted |
+| startup | at most 20 mV | fast 4.12 / 0.16 / 7.73 mV; slow 1.64 / 1.21 / 2.54 mV | 13.4 to 14.5 fast, 4.8 to 5.3 slow |
+| sndr | at least 62 dB | ss fast 66.85 dB | model |
+| model_gain | at most 0.2% | fast 0.032 / 0.072 / 0.054%; slow 0.045 / 0.119 / 0.063% | model against extracted |
+| gec_bench, gec_reset | 0 failures, 0 unknown outputs | 0, 0 | logic |
+| gec_setup_slack, gec_hold_slack, gec_routing | at least 0 ns, 0 violations | 31.28 ns (slow Liberty), 0.095 ns (fast Liberty), 0 | logic, OpenROAD flow |
+| gec_estimate (stretch) | at most 0.2% | ss fast 0.017% | model |
+| gec_benefit (stretch) | at least 10 dB | ss fast 22.48 dB | model |
+| device_stress (project row) | at most 1.5 V | fast 1.241 / 1.258 / 1.372 V; slow 1.242 / 1.260 / 1.372 V | extracted |
+| stage_peak_residue (project row) | at most 500 mV | fast 378.5 / 382.0 / 375.8 mV; slow 375.5 / 375.7 / 374.2 mV | extracted |
+| ramp_peak_residue (project row) | at most 500 mV | fast 346.9 / 347.8 / 346.4 mV; slow 337.4 / 337.1 / 337.2 mV | extracted |
+| code_margin (project row) | at least 0.2 ns | fast 0.80 / 1.00 / 0.68 ns; slow 1.44 / 1.34 / 1.21 ns | extracted |
+| ota_stage2_current (project row, 5 samples) | 0.3 to 0.7 | 0.437 to 0.583 over all corners and ranges | schematic OTA |
+| ota_offset (project row, 5 samples) | +-2 mV | -1.02 to 2.17 mV; missed at ff fast, sample 2 (2.17 mV), pending with three recorded attempts (design note on the input pair length) | schematic OTA |
+| replica_phase_margin (project row) | at least 45 deg | fast 72.8 / 75.2 / 69.3 deg; slow 70.2 / 72.6 / 68.5 deg | extracted core, schematic bias |
+| startup_differential (project row) | at most 20 mV | 0.019 to 0.130 mV | extracted |
+| mdac drc, lvs, pex and its phase margin row (signoff/mdac.toml) | clean, match, at least 55 deg | SIGNOFF PASS, about 201,000 um2 | layout, extracted |
+| Planted faults | each fails its row | 3 of 3 in signoff/keivo.toml, 1 of 1 in signoff/mdac.toml | |
 
-Runs (all on 2026-12-20):
-
-- CI: `.ci/run` on a clean clone of commit bc8195d, which holds the released circuits and benches; the later commits change documents, the pending list and a refusal in layout/merge.py that the extraction does not reach. Figures from its run folders.
-- C: `signoff sim signoff/keivo.toml thresholds --corner tt,ss,ff --samples 5`, with the released comparator and the finer search bins of the previous release.
-- E: `signoff run signoff/mdac.toml` on the layout before the CMFB track change, SIGNOFF PASS; after it the same configuration passed drc, lvs, pex, its row (62.0 deg worst, ff slow) and its layout fault (design note on the output common mode).
-- F: `signoff sim signoff/keivo.toml noise loop otacm --corner tt,ss,ff` at commit 66c3ba7, before the BCM replica; the same benches after it moved by less than the last digit shown (design note on the output common mode).
-- H: `signoff sim signoff/keivo.toml startup --corner tt,ss,ff` on the replica circuit before the start-up time points (design note on the output common mode).
-- S: `signoff sim signoff/keivo.toml loop otacm --corner tt` at commit bc8195d.
-- M: `signoff sim signoff/keivo.toml loop noise otacm --corner tt,ss,ff` on the replica circuit (design note on the output common mode).
+The crossed corners (ff at 1.08 V and 105 C; ss at 1.08 V and -40 C with bcs passives; ff at 1.32 V and 105 C with wcs passives) are run outside CI by `make crossed`, and every row is met there (design note on crossed corners).
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends in SIGNOFF OPEN, which is not a sign-off.
 
-- `signoff/keivo.toml` (kind models) judges the transistor benches at tt, ss and ff in both ranges. It includes `signoff/keivo.limits.toml`, a locked copy of the specification's limits, and adds the project's own rows and a planted circuit fault. The drawn MDAC core enters through its layout, so every bench simulates its extraction.
+- `signoff/keivo.toml` (kind models) judges the transistor benches at tt, ss and ff in both ranges. It includes `signoff/keivo.limits.toml`, a locked copy of the specification's limits, and adds the project's own rows and three planted faults: one in the OTA, one in the ladder that moves the model's SNDR, and one in the GEC logic. The drawn MDAC core enters through its layout, so every bench simulates its extraction.
 - `signoff/mdac.toml` (kind analog) checks the drawn core alone: drc, lvs, pex, the locked row on its phase margin and a planted layout fault. It includes `signoff/mdac.limits.toml`, also a locked copy.
 - `signoff/pending` lists every row not met yet with its best figure, every part of the specification not built yet, and the bench and cover items still open.
 
@@ -120,19 +114,19 @@ The dither bits of the transistor benches come from `rtl/dither_lfsr.sv` run in 
 
 | Bench | What it runs | Figures | Runs in CI | Minutes a run |
 |---|---|---|---|---|
-| stage | Whole stage, two overrange cycles, then a 64-sample -1 dBFS coherent sine (bin 29), PN dither from the LFSR through a CMOS buffer | stage.sndr_db (rebuild fitted with the gain, clipped at +-0.5 V), stage.gain_fit, stage.power_mw, stage.stress_v, stage.peak_residue_mv, stage.code_margin_ns | 3 corners x 2 ranges | 22 to 36 |
-| ramp | MDAC core with its bootstraps, phase generator and bias, codes from bench drivers with thresholds 25 mV off in turn, comparator loads on GATEP, GATEN and LATCH, dither off; 128 samples fast, 64 slow | ramp.gain, ramp.line_error_mv, ramp.peak_residue_mv | 3 x 2 | 19 to 30 |
-| thresholds | Eight comparators on one ladder, successive approximation in one ngspice session (eight steps over +-128 mV), then a pass with one shared input (three steps over +-4 mV), 1 mV bins | thresholds.error_mv (shared input), error_own_mv, kick_mv | 3 x 2 x 5 samples | 3.5 to 6 |
-| loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI; then in PH1, the BCM replica loop broken at BCM/BCMR | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db, loop.replica_pm_deg | 3 x 2 | under 1 |
-| noise | MDAC in PH2, .noise plus the sampled kT/C terms | noise.input_uv and each term | 3 x 2 at 105 C | under 1 |
+| stage | Whole stage, two overrange cycles, then a 64-sample -1 dBFS coherent sine (bin 29), PN dither from the LFSR through a CMOS buffer | stage.sndr_db (rebuild fitted with the gain, clipped at +-0.5 V), stage.gain_fit, stage.power_mw, stage.stress_v, stage.peak_residue_mv, stage.code_margin_ns | 3 corners x 2 ranges | 24.4 to 24.6 fast, 30.9 to 31.5 slow |
+| ramp | MDAC core with its bootstraps, phase generator and bias, codes from bench drivers with thresholds 25 mV off in turn, comparator loads on GATEP, GATEN and LATCH, dither off; 128 samples fast, 64 slow | ramp.gain, ramp.line_error_mv, ramp.peak_residue_mv | 3 x 2 | 27.7 to 28.6 fast, 18.5 to 20.4 slow |
+| thresholds | Eight comparators on one ladder, successive approximation in one ngspice session (eight steps over +-128 mV), then a pass with one shared input (three steps over +-4 mV), 1 mV bins | thresholds.error_mv (shared input), error_own_mv, kick_mv | 3 x 2 x 5 samples | 3.0 to 4.8 |
+| loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI; then in PH1, the BCM replica loop broken at BCM/BCMR | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db, loop.replica_pm_deg | 3 x 2 | under 0.5 |
+| noise | MDAC in PH2, .noise plus the sampled kT/C terms | noise.input_uv and each term | 3 x 2 at 105 C | under 0.5 |
 | startup | Whole stage, VDD and the references ramped from zero in 100 ns through 1 ohm, clock running, mid-scale input, time points forced through the ramp and around each rising CLK edge | startup.cm_error_mv, startup.diff_error_mv | 3 x 2 | 10 to 20 |
 | otacm | OTA and bias with mismatch, common-mode feedback closed at DC | otacm.stage2_ratio, otacm.offset_mv | 3 x 2 x 5 samples | under 0.1 |
-| model | Block runs for the model's parameters (loop gain, closed-loop step, phase timing, capacitors, OTA offset; thresholds and noise at ss fast), the MDAC core's gain from ten conversions, then the real-number stage with the GEC logic in Icarus (2^22 converging samples and a 2^14-point window at ss fast) | model.gain_error_pct, model.sndr_db, model.gec_error_pct, model.gec_benefit_db and every parameter | 3 x 2 | 3 to 4, 14 at ss fast |
+| model | Block runs for the model's parameters (loop gain, closed-loop step, phase timing, capacitors, OTA offset; thresholds and noise at ss fast), the MDAC core's gain from ten conversions, then the real-number stage with the GEC logic in Icarus (2^22 converging samples and a 2^14-point window at ss fast) | model.gain_error_pct, model.sndr_db, model.gec_error_pct, model.gec_benefit_db and every parameter | 3 x 2 | 3.3 to 4.6, 15.8 at ss fast |
 | gec | The stage model and the GEC logic with 2^16-sample windows: gains 3.85, 4.00 and 4.02, dither off, enable toggled, reset in mid-run, every estimate against a reference correlator | gec.failures | once | 1.5 |
 | reset | The GEC logic alone in Icarus, every output checked for unknowns from the first reset on | reset.unknown_outputs | once | under 0.1 |
-| flow | rtl/gec.sv through the stock OpenROAD flow at 50 ns, then timed with the slow and fast Liberty and a 5% derate | flow.setup_slack_ns, flow.hold_slack_ns, flow.violations | once | 10 |
+| flow | rtl/gec.sv through the stock OpenROAD flow at 50 ns, then timed with the slow and fast Liberty and a 5% derate | flow.setup_slack_ns, flow.hold_slack_ns, flow.violations | once | 8.8 (two threads) |
 
-Every transient deck runs trapezoidal integration at reltol 5e-4 with KLU and forces a time point every 100 ps around each LATCH edge (design note on the LATCH time step). The minutes are wall times of single runs with the other cores busy, from the runs named in the results. The CI wall time of this release was not measured, since its clean-clone run was stopped early. From these minutes a whole CI run takes about 90 to 100 minutes on 8 cores, over the 30-minute aim (listed in `signoff/pending`).
+Every transient deck runs trapezoidal integration at reltol 5e-4 with KLU and forces a time point every 200 ps around each LATCH edge (design note on the LATCH time step). The minutes are wall times of single runs in the CI run named under Results, with every core busy. That CI run took 85 minutes (5101 s) on 8 cores: 71.5 minutes of rows, then 12.8 minutes of faults. This is over the 60 minutes that the corners need and the 30-minute aim, and stays listed in `signoff/pending` (design note on CI time).
 
 ## Files
 
