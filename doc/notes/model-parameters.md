@@ -65,7 +65,7 @@ The settling factor is now 1 - exp(-settle/tau) + tail, where the tail is the st
 
 ### Result
 
-`signoff sim signoff/keivo.toml model --corner tt,ss,ff --out /tmp/lead/modelchk -j 3` (extracted core), model against core:
+`signoff sim signoff/keivo.toml model --corner tt,ss,ff -j 3` (extracted core), model against core:
 
 | Corner | Fast range: tail, model / core | Slow range: tail, model / core |
 |---|---|---|
