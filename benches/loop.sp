@@ -146,8 +146,8 @@ echo "dc_gain_db = $&gain"
 * BCM REPLICA LOOP IN PH1
 * In PH1 the CMFB's refresh capacitors hang on BCM, which lowers the loop's second pole,
 * so the replica loop is measured there.
-* The circuit is parsed again in PH1, because an operating point started from the PH2
-* solution does not converge at ss in the slow range.
+* The phases come from a parameter and the circuit is parsed again, because altering
+* the phase sources in place left an operating point that failed at ss in the slow range.
 alterparam in_ph1=1
 reset
 alter vxr ac = 1

@@ -44,6 +44,8 @@ xmrk3 rep_stack2 rep_o1 rep_stack3 VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as
 xmrk4 rep_stack3 rep_o1 VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmro1 rep_out rep_o1 rep_stage VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmro2 rep_stage rep_o1 VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* The load copy's gate is BCMR, which the stage ties to BCM, so that the loop bench
+* can break the replica loop there.
 xmrl rep_out BCMR VDD VDD sg13_lv_pmos w=9.28u l=0.5u ng=4 ad=1.35p as=2.02p pd=10.44u ps=15.66u ; 40/12 x 1.12 load fingers
 xcro rep_o1 VSS cap_cmim w=14u l=14u ; 0.3 pF, 85 degrees in the replica's own common-mode loop
 

@@ -151,15 +151,18 @@ def plot_ramp(folder, out, pyplot):
     pyplot.close(figure)
 
 
+def dbfs(samples):
+    """Spectrum of a record in dB against a full-scale sine of +-0.5 V, its mean removed."""
+    samples = samples - np.mean(samples)
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    return 10 * np.log10(np.maximum(power / (0.5 * samples.size / 2) ** 2, 1e-30))
+
+
 def stage_spectrum(table, cycles):
     """Spectrum in dBFS of the rebuilt record, with the fitted gain standing in for GEC."""
     code, dither, residue = table["code"], table["dither"], np.clip(table["residue_v"], -0.5, 0.5)
     _, gain = sndr.rebuild_fit(code, dither, residue, cycles)
-    rebuilt = code * VREF / 4 + dither * VREF / 16 + residue / gain
-    rebuilt = rebuilt - np.mean(rebuilt)
-    power = np.abs(np.fft.rfft(rebuilt)) ** 2
-    full_scale = (0.5 * rebuilt.size / 2) ** 2
-    return 10 * np.log10(np.maximum(power / full_scale, 1e-30))
+    return dbfs(code * VREF / 4 + dither * VREF / 16 + residue / gain)
 
 
 def plot_stage(folder, out, pyplot, cycles=29):
@@ -180,9 +183,7 @@ def plot_stage(folder, out, pyplot, cycles=29):
 
 def plot_model(folder, out, pyplot, bin_=7457, count=16384):
     table = sndr.read_window(run_folder(folder, "model", "ss", 1) / "model_gec.txt", count)
-    rebuilt = table[:, 1] - np.mean(table[:, 1])
-    power = np.abs(np.fft.rfft(rebuilt)) ** 2
-    spectrum = 10 * np.log10(np.maximum(power / (0.5 * count / 2) ** 2, 1e-30))
+    spectrum = dbfs(table[:, 1])
     if int(np.argmax(spectrum[1:])) + 1 != bin_:
         raise DatasheetError(f"model window: the largest bin is not the tone's {bin_}")
     figure, axis = pyplot.subplots(figsize=(5, 3), dpi=100)
