@@ -104,11 +104,11 @@ test: build
 signoff: build
 	signoff run signoff/keivo.toml -j $(JOBS)
 
-# Datasheet from the last signoff run; RUN names that run in the text
+# Datasheet from the last signoff runs of keivo and keivo_hot; RUN names that run in the text
 .PHONY: datasheet
 datasheet:
 	@test -n "$(RUN)" || { echo "RUN must name the signoff run, for example RUN='the CI run of 1a2b3c4'"; exit 2; }
-	$(PYTHON) doc/datasheet.py build/signoff/keivo --run "$(RUN)"
+	$(PYTHON) doc/datasheet.py build/signoff/keivo build/signoff/keivo_hot --run "$(RUN)"
 
 # Crossed corners, run once outside CI and recorded in the crossed-corners note
 .PHONY: crossed

@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import sndr  # noqa: E402
 
-CONFIG = ROOT / "signoff" / "keivo.toml"
 VREF = 0.5
 
 # Benches whose figures come from the model or the logic, not from a netlist
@@ -29,7 +28,7 @@ class DatasheetError(RuntimeError):
     pass
 
 
-def rows(config=CONFIG):
+def rows(config):
     """Every [[spec]] row of the configuration and the files that it includes, in file order."""
     table = tomllib.loads(config.read_text())
     found = []
@@ -246,15 +245,30 @@ def commit(folder):
     return head + (" with local changes" if dirty else "")
 
 
-def build(folder, run, doc):
+def configuration(folder):
+    """The configuration whose signoff run left the folder, by the folder's name."""
+    config = ROOT / "signoff" / f"{folder.name}.toml"
+    if not config.is_file():
+        raise DatasheetError(f"{folder}: no configuration {config.relative_to(ROOT)}")
+    return config
+
+
+def build(folder, run, doc, others=()):
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    specs = rows()
+    specs = rows(configuration(folder))
     measured = values(folder)
     performance, missing = performance_table(specs, measured)
+    extra = []
+    for other in others:
+        other_specs = rows(configuration(other))
+        other_measured = values(other)
+        lines, other_missing = performance_table(other_specs, other_measured)
+        extra.append((other_specs, other_measured, lines))
+        missing += other_missing
     plot_ramp(folder, doc / "datasheet-ramp.png", pyplot)
     plot_stage(folder, doc / "datasheet-stage.png", pyplot)
     plot_model(folder, doc / "datasheet-model.png", pyplot)
@@ -286,6 +300,7 @@ def build(folder, run, doc):
         "| Full scale | 1.0 Vpp differential around VCM = 0.55 V |",
         "| References | REFP 0.80 V, REFN 0.30 V, VCMI 0.25 V, IREF 10 uA |",
         "| Corners | tt (1.2 V, 27 C), ss (1.08 V, -40 C, wcs passives), ff (1.32 V, 105 C, bcs passives) |",
+        "| Further corner of the core ramp | ss_hot (ss devices, 1.08 V, 105 C, wcs passives) |",
         "",
         "## Performance",
         "",
@@ -294,6 +309,8 @@ def build(folder, run, doc):
         *performance,
         "",
     ]
+    for _, _, lines in extra:
+        text += ["The core ramp at ss_hot, from the same run:", "", *lines, ""]
     if missing:
         text += [f"Not measured in this run: {', '.join(missing)}.", ""]
     text += [
@@ -312,6 +329,7 @@ def build(folder, run, doc):
         "## Every figure by corner",
         "",
         *corner_table(specs, measured),
+        *[line for other_specs, other_measured, _ in extra for line in corner_table(other_specs, other_measured)[2:]],
         "",
     ]
     (doc / "datasheet.md").write_text("\n".join(text))
@@ -320,11 +338,12 @@ def build(folder, run, doc):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="signoff output folder, for example build/signoff/keivo")
+    parser.add_argument("others", type=Path, nargs="*", help="output folders of further configurations, for example build/signoff/keivo_hot")
     parser.add_argument("--run", required=True, help="name of the run, for example 'the CI run of 1a2b3c4'")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc")
     options = parser.parse_args(argv)
     try:
-        build(options.folder, options.run, options.doc)
+        build(options.folder, options.run, options.doc, options.others)
     except (DatasheetError, sndr.RecordError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

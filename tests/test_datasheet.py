@@ -80,3 +80,10 @@ def test_source_names_the_extracted_core_and_the_model():
     assert datasheet.source({"figure": "thresholds.error_mv"}, measured) == "schematic"
     assert datasheet.source({"figure": "model.sndr_db"}, measured) == "model"
     assert "kT/C" in datasheet.source({"figure": "noise.input_uv"}, measured)
+
+
+def test_configuration_follows_the_folder_name(tmp_path):
+    assert datasheet.configuration(tmp_path / "keivo_hot").name == "keivo_hot.toml"
+    assert any(spec["name"] == "residue_linearity" for spec in datasheet.rows(datasheet.configuration(tmp_path / "keivo_hot")))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.configuration(tmp_path / "nokit")

@@ -63,6 +63,7 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 10ac
 | startup | at most 20 mV | fast 4.12 / 0.16 / 7.73 mV; slow 1.64 / 1.21 / 2.54 mV | 13.4 to 14.5 fast, 4.8 to 5.3 slow |
 | sndr | at least 62 dB | ss fast 66.85 dB | model |
 | model_gain | at most 0.2% | fast 0.032 / 0.072 / 0.054%; slow 0.045 / 0.119 / 0.063% | model against extracted |
+| residue_linearity, interstage_gain at ss_hot: ss, 1.08 V, 105 C, wcs passives (signoff/keivo_hot.toml) | at most 0.5 mV; 3.85 to 4.02 | residue_linearity fails there: 0.653 mV in the fast range; gain 4.012 (`signoff run signoff/keivo_hot.toml` on the extracted core of 74a57ce, not the CI run) | extracted |
 | gec_bench, gec_reset | 0 failures, 0 unknown outputs | 0, 0 | logic |
 | gec_setup_slack, gec_hold_slack, gec_routing | at least 0 ns, 0 violations | 31.28 ns (slow Liberty), 0.095 ns (fast Liberty), 0 | logic, OpenROAD flow |
 | gec_estimate (stretch) | at most 0.2% | ss fast 0.017% | model |
@@ -85,6 +86,7 @@ The crossed corners (ff at 1.08 V and 105 C; ss at 1.08 V and -40 C with bcs pas
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a run ends in SIGNOFF OPEN, which is not a sign-off.
 
 - `signoff/keivo.toml` (kind models) judges the transistor benches at tt, ss and ff in both ranges. It includes `signoff/keivo.limits.toml`, a locked copy of the specification's limits, and adds the project's own rows and three planted faults: one in the OTA, one in the ladder that moves the model's SNDR, and one in the GEC logic. The drawn MDAC core enters through its layout, so every bench simulates its extraction.
+- `signoff/keivo_hot.toml` (kind models) runs the core ramp once more, in the fast range with slow transistors at 1.08 V and 105 C and the ss corner's passives, and judges residue_linearity and interstage_gain there. The locked corners put slow transistors at -40 C only, while the Cf reset switches are weakest hot (design note on the feedback reset). Its limits are the specification's, written out in the file, since no locked copy covers this corner.
 - `signoff/mdac.toml` (kind analog) checks the drawn core alone: drc, lvs, pex, the locked row on its phase margin and a planted layout fault. It includes `signoff/mdac.limits.toml`, also a locked copy.
 - `signoff/pending` lists every row not met yet with its best figure, every part of the specification not built yet, and the bench and cover items still open.
 
@@ -102,7 +104,7 @@ On a fresh Debian machine with the tools below, `sh setup.sh` installs what the 
 | `make signoff` | `signoff run signoff/keivo.toml` |
 | `make gec` | The GEC bench, the reset test and one run of the model top with its defaults |
 | `make flow` | The GEC logic through the OpenROAD flow |
-| `make datasheet RUN="..."` | `doc/datasheet.md` and its plots from the last `signoff run` in `build/signoff/keivo`, naming that run |
+| `make datasheet RUN="..."` | `doc/datasheet.md` and its plots from the last `signoff run` of each stage configuration, in `build/signoff/keivo` and `build/signoff/keivo_hot`, naming that run |
 | `make crossed` | The short benches at crossed corners of process, supply, temperature and passives (`signoff/crossed/keivo-crossed.toml`), run outside CI and recorded in the design note on crossed corners |
 
 
@@ -115,7 +117,7 @@ The dither bits of the transistor benches come from `rtl/dither_lfsr.sv` run in 
 | Bench | What it runs | Figures | Runs in CI | Minutes a run |
 |---|---|---|---|---|
 | stage | Whole stage, two overrange cycles, then a 64-sample -1 dBFS coherent sine (bin 29), PN dither from the LFSR through a CMOS buffer | stage.sndr_db (rebuild fitted with the gain, clipped at +-0.5 V), stage.gain_fit, stage.power_mw, stage.stress_v, stage.peak_residue_mv, stage.code_margin_ns | 3 corners x 2 ranges | 24.4 to 24.6 fast, 30.9 to 31.5 slow |
-| ramp | MDAC core with its bootstraps, phase generator and bias, codes from bench drivers with thresholds 25 mV off in turn, comparator loads on GATEP, GATEN and LATCH, dither off; 128 samples fast, 64 slow | ramp.gain, ramp.line_error_mv, ramp.peak_residue_mv | 3 x 2 | 27.7 to 28.6 fast, 18.5 to 20.4 slow |
+| ramp | MDAC core with its bootstraps, phase generator and bias, codes from bench drivers with thresholds 25 mV off in turn, comparator loads on GATEP, GATEN and LATCH, dither off; 128 samples fast, 64 slow | ramp.gain, ramp.line_error_mv, ramp.peak_residue_mv | 3 x 2, and once fast at ss_hot | 27.7 to 28.6 fast, 18.5 to 20.4 slow |
 | thresholds | Eight comparators on one ladder, successive approximation in one ngspice session (eight steps over +-128 mV), then a pass with one shared input (three steps over +-4 mV), 1 mV bins | thresholds.error_mv (shared input), error_own_mv, kick_mv | 3 x 2 x 5 samples | 3.0 to 4.8 |
 | loop | MDAC held in PH2, loops broken at FBP/FBN and CMO/CMI; then in PH1, the BCM replica loop broken at BCM/BCMR | loop.pm_deg, loop.cm_pm_deg, loop.ugf_mhz, loop.dc_gain_db, loop.replica_pm_deg | 3 x 2 | under 0.5 |
 | noise | MDAC in PH2, .noise plus the sampled kT/C terms | noise.input_uv and each term | 3 x 2 at 105 C | under 0.5 |

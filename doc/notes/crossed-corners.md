@@ -100,3 +100,8 @@ Every start-up run at the three crossings now meets its row. What failed at the 
 - Crossing c, slow range: the output common mode was 21.1 mV off after start-up against 20 mV, on the circuit with a diode-derived BCM. The half-circuit replica of the OTA that now makes BCM brought it to 1.93 mV.
 - Crossings b and c, slow range: start-up runs stopped, in the supply ramp and at a clock edge. These were the simulator's stops of the design note on start-up runs, cured by the deck's time points, and not faults of the circuit.
 - Crossing c, fast range: the shared-input pass of the thresholds bench ran out of its 4 mV window at threshold 6 (a 3.75 mV shift). The bench now widens the window; the threshold error stays at 2.5 mV.
+
+## Core ramp, slow and hot
+
+A fourth crossing was found outside these runs: ss devices at 1.08 V and 105 C with the ss corner's wcs passives, where no transient bench had run. The core ramp there missed residue_linearity, 0.653 mV against 0.5 mV in the fast range, with a gain of 4.012 (`signoff run signoff/keivo_hot.toml`, extracted core; design note on the feedback reset). That crossing is no longer run only once: signoff/keivo_hot.toml runs the core ramp there in CI and judges residue_linearity and interstage_gain.
+
