@@ -634,3 +634,55 @@ asked for one run in PH2 to show that PH1 is the worse phase. With the replica
 loop broken in PH2 instead (scratch copies of the loop bench's deck), the margin
 was 86.9 deg at tt fast and 86.1 deg at ff slow, against 72.8 and 68.5 deg in
 PH1.
+
+Review of the feedback reset cut
+--------------------------------
+
+A fault was found outside the locked corners, and its fix (the last section of
+the plan changes note) was given, with the specification and the plan, to a
+reviewer who had no part in it and worked by hand. H1 is the fault, H2 to H4
+the reviewer's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Covered by
+   * - H1
+     - At ss, 1.08 V, 105 C the 4 um Cf reset leaves 0.15% of the previous
+       residue on Cf: core ramp line error 0.653 mV.
+     - blocks residue_linearity
+     - Four times the width: 0.197 mV.
+     - residue_linearity in signoff/keivo_hot.toml.
+   * - H2
+     - Taking a 0.65 V threshold at ss, -40 C, the wider reset would still
+       leave about 1% of the previous residue cold.
+     - blocks residue_linearity if so
+     - Not borne out: the 1 um device's threshold is far below the
+       short-channel one. On the extracted core at ss, -40 C the memory of
+       a 500 mV step fell from 0.30 to 0.15 mV with the wider reset (design
+       note on the feedback reset).
+     - residue_linearity at ss.
+   * - H3
+     - A configuration of kind models might judge the schematic core.
+     - minor
+     - signoff/keivo_hot.toml names the drawn core's extraction as
+       signoff/keivo.toml does, and the datasheet labels the row so.
+     - the configuration file.
+   * - H4
+     - The plan's CI time table is out of date, and the new ramp run adds
+       about 4 minutes on 8 cores.
+     - minor
+     - The measured minutes are in the README and the design note on CI time.
+     - CI wall time in the README.
+
+The reviewer found the wider switch sound at 105 C, in stress at ff, 1.32 V,
+in charge injection (the summing node floats from PH1E on and the OTA drives
+the plate in PH2), in junction load and in leakage. It asked for the dither
+hold switches to be checked cold. Each is 3 um by 1 um on a 75 fF plate, about
+a third of the time constant of the old 4 um reset on 300 fF, worked out from
+the sizes and not simulated on its own.

@@ -263,3 +263,22 @@ Benches and CI time
   model and start-up runs came after them. The order of the benches in the
   configuration therefore does not shorten CI.
 * make datasheet builds doc/datasheet.md from the values of a signoff run.
+
+Changes of the feedback reset cut
+=================================
+
+Feedback reset (Blocks: mdac; Budgets: Headroom at ss, 1.08 V, -40 C)
+----------------------------------------------------------------------
+
+* The Cf reset switches are sized where they are weakest, at ss, 1.08 V and
+  105 C, not at -40 C. Each is an NMOS of four 4 um by 1 um fingers, gate on
+  PH1, four times the width of before. Its drain junction joins the output in
+  PH2 through the series switches.
+
+Benches and CI time
+-------------------
+
+* A further configuration, signoff/keivo_hot.toml, runs the core ramp in the
+  fast range at ss, 1.08 V and 105 C with the wcs passives, and judges
+  residue_linearity and interstage_gain there. CI runs it on one core beside
+  the other two configurations. The locked corners stay as they are.

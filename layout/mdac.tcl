@@ -181,7 +181,7 @@ foreach side {p n} {
     lappend switches \
         [list nmos dither_refn_$side 2 0.13 1 dither_plate_$side DITHER_REFN_GATE_$upper REFN VSS] \
         [list nmos dither_hold_$side 3 1 1 dither_plate_$side DITHER_HOLD VCM VSS] \
-        [list nmos reset_$side 4 1 1 feedback_plate_$side PH1 VCM VSS]
+        [list nmos reset_$side 4 1 4 feedback_plate_$side PH1 VCM VSS]
 }
 foreach {name drain gate source} {
     s1pn xcmfb_rbp PH1 VCM  s2pn xcmfb_rtp PH1 BCM  s1nn xcmfb_rbn PH1 VCM  s2nn xcmfb_rtn PH1 BCM

@@ -63,7 +63,7 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit 10ac
 | startup | at most 20 mV | fast 4.12 / 0.16 / 7.73 mV; slow 1.64 / 1.21 / 2.54 mV | 13.4 to 14.5 fast, 4.8 to 5.3 slow |
 | sndr | at least 62 dB | ss fast 66.85 dB | model |
 | model_gain | at most 0.2% | fast 0.032 / 0.072 / 0.054%; slow 0.045 / 0.119 / 0.063% | model against extracted |
-| residue_linearity, interstage_gain at ss_hot: ss, 1.08 V, 105 C, wcs passives (signoff/keivo_hot.toml) | at most 0.5 mV; 3.85 to 4.02 | residue_linearity fails there: 0.653 mV in the fast range; gain 4.012 (`signoff run signoff/keivo_hot.toml` on the extracted core of 74a57ce, not the CI run) | extracted |
+| residue_linearity, interstage_gain at ss_hot: ss, 1.08 V, 105 C, wcs passives (signoff/keivo_hot.toml) | at most 0.5 mV; 3.85 to 4.02 | fast 0.197 mV; 4.008 (`signoff sim signoff/keivo_hot.toml ramp`, not the CI run); 0.653 mV and 4.012 before the Cf reset was widened | extracted |
 | gec_bench, gec_reset | 0 failures, 0 unknown outputs | 0, 0 | logic |
 | gec_setup_slack, gec_hold_slack, gec_routing | at least 0 ns, 0 violations | 31.28 ns (slow Liberty), 0.095 ns (fast Liberty), 0 | logic, OpenROAD flow |
 | gec_estimate (stretch) | at most 0.2% | ss fast 0.017% | model |

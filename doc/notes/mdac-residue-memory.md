@@ -45,4 +45,4 @@ With the 8 um short and the drawn core, the core ramp at tt gives a line error o
 
 ## At ss
 
-A review of the change found that the 8 um by 0.13 um short is off at ss, 1.08 V, -40 C, where O1 sits at 0.68 V (an operating point gives 2.5 Mohm). It is now 20 um by 0.5 um in two fingers, 3.4 kohm at ss and 0.28 kohm at tt. The same two 16-cycle runs at ss, 1.08 V, -40 C on the drawn core with that device give 250.757 mV with the code held and 250.489 mV with it alternating, a memory of 0.27 mV for a 500 mV step (0.05%). What is left comes from the PH1 output short, which at ss leaves about +-50 mV of the previous residue on the outputs at the end of PH1. A wider output short would take the rest.
+A review of the change found that the 8 um by 0.13 um short is off at ss, 1.08 V, -40 C, where O1 sits at 0.68 V (an operating point gives 2.5 Mohm). It is now 20 um by 0.5 um in two fingers, 3.4 kohm at ss and 0.28 kohm at tt. The same two 16-cycle runs at ss, 1.08 V, -40 C on the drawn core with that device give 250.757 mV with the code held and 250.489 mV with it alternating, a memory of 0.27 mV for a 500 mV step (0.05%). Half of what was left there was the Cf reset switches, which were widened later (design note on the feedback reset); 0.15 mV for a 500 mV step remains at ss, -40 C, from a source not traced. At ss, 1.08 V, 105 C the PH1 output short is not the cause: with the old reset, four times its width took the output difference at PH1E's fall from +-5 mV to +-0.1 mV, and the memory of a 500 mV step went from 0.77 to 0.85 mV (scratch runs of the core deck, extracted core with the short's m raised).
