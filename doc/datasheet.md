@@ -4,7 +4,7 @@
 
 keivo is the first stage of a pipelined ADC on IHP SG13G2. It samples a 1.0 Vpp differential input, resolves it into nine levels with a flash of eight comparators, and amplifies the difference between the input and the flash level by four. A one-bit pseudo-random dither of a quarter flash step rides on the residue, so that the GEC logic can measure the interstage gain in the background and rescale the residue.
 
-Every figure below comes from the clean-clone CI run on 2026-12-21 (.ci/run, 85 minutes on 8 cores) (commit 10ac6a0). The Source column says whether a figure comes from the transistor schematics alone, from the extracted MDAC core with the other cells as schematics (extracted core), from the real-number model or from the logic. The noise figure is an estimate from .noise plus the sampled kT/C terms, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Every figure below comes from the clean-clone CI run on 2026-12-21 (.ci/run, 87 minutes on 8 cores) (commit 566f8ee). The Source column says whether a figure comes from the transistor schematics alone, from the extracted MDAC core with the other cells as schematics (extracted core), from the real-number model or from the logic. The noise figure is an estimate from .noise plus the sampled kT/C terms, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Operating conditions
 
@@ -16,6 +16,7 @@ Every figure below comes from the clean-clone CI run on 2026-12-21 (.ci/run, 85 
 | Full scale | 1.0 Vpp differential around VCM = 0.55 V |
 | References | REFP 0.80 V, REFN 0.30 V, VCMI 0.25 V, IREF 10 uA |
 | Corners | tt (1.2 V, 27 C), ss (1.08 V, -40 C, wcs passives), ff (1.32 V, 105 C, bcs passives) |
+| Further corner of the core ramp | ss_hot (ss devices, 1.08 V, 105 C, wcs passives) |
 
 ## Performance
 
@@ -23,34 +24,41 @@ Worst value over the corners, ranges and mismatch samples that each row names.
 
 | Parameter | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Whole stage at the typical corner, -1 dBFS sine, code, dither and residue recombined (transistors) | at least 62 dB | 73.22 dB | tt fast_range=1 | met | extracted core |
-| Whole stage at every corner, -1 dBFS sine, code, dither and residue recombined (transistors) | at least 62 dB | 63.03 dB | ss fast_range=1 | met | extracted core |
+| Whole stage at the typical corner, -1 dBFS sine, code, dither and residue recombined (transistors) | at least 62 dB | 71.44 dB | tt fast_range=1 | met | extracted core |
+| Whole stage at every corner, -1 dBFS sine, code, dither and residue recombined (transistors) | at least 62 dB | 70.99 dB | ss fast_range=1 | met | extracted core |
 | Interstage gain before GEC, both ranges (extracted core) | 3.85 to 4.02 | 4.003  | ss fast_range=1 | met | extracted core |
-| Residue departure from a straight line within any flash segment, dither off, 128-sample ramp at 20 MS/s (extracted core) | at most 0.5 mV | 0.4438 mV | ss fast_range=1 | met | extracted core |
-| OTA phase margin with the feedback network as load, both ranges (extracted core) | at least 55 deg | 62.02 deg | ff fast_range=0 | met | extracted core |
+| Residue departure from a straight line within any flash segment, dither off, 128-sample ramp at 20 MS/s (extracted core) | at most 0.5 mV | 0.416 mV | ss fast_range=1 | met | extracted core |
+| OTA phase margin with the feedback network as load, both ranges (extracted core) | at least 55 deg | 61.91 deg | ff fast_range=0 | met | extracted core |
 | Worst flash threshold error before trim, fixed-seed mismatch run, both ranges (schematic) | at most 25 mV | 13 mV | ff fast_range=1 sample 5 | met | schematic |
-| Input-referred noise at 105 C, both ranges: estimate from .noise plus sampled kT/C | at most 180 uV | 176.2 uV | ff fast_range=1 temp=105 | met | extracted core, estimate from .noise plus sampled kT/C |
-| Stage power at 1.2 V and 27 C, fast range (transistors) | at most 6 mW | 4.102 mW | tt fast_range=1 | met | extracted core |
-| Stage power at 1.2 V and 27 C, slow range (transistors) | at most 2 mW | 1.123 mW | tt fast_range=0 | met | extracted core |
-| SNDR at 20 MS/s, -1 dBFS tone near 9.1 MHz, 2^14-point FFT after GEC converged on 2^22 samples (model, slow-corner parameters) | at least 62 dB | 66.85 dB | ss fast_range=1 | met | model |
-| Common-mode feedback loop phase margin, both ranges (extracted core) | at least 45 deg | 95.19 deg | ss fast_range=1 | met | extracted core |
-| Residue output common mode 2 us after a supply ramp from zero, clocks running, both ranges (transistors) | at most 20 mV | 7.734 mV | ff fast_range=1 | met | extracted core |
-| Model interstage gain against the transistors at the same corner, both ranges | at most 0.2 % | 0.1191 % | ss fast_range=0 | met | model |
+| Input-referred noise at 105 C, both ranges: estimate from .noise plus sampled kT/C | at most 180 uV | 176 uV | ff fast_range=1 temp=105 | met | extracted core, estimate from .noise plus sampled kT/C |
+| Stage power at 1.2 V and 27 C, fast range (transistors) | at most 6 mW | 4.107 mW | tt fast_range=1 | met | extracted core |
+| Stage power at 1.2 V and 27 C, slow range (transistors) | at most 2 mW | 1.124 mW | tt fast_range=0 | met | extracted core |
+| SNDR at 20 MS/s, -1 dBFS tone near 9.1 MHz, 2^14-point FFT after GEC converged on 2^22 samples (model, slow-corner parameters) | at least 62 dB | 66.86 dB | ss fast_range=1 | met | model |
+| Common-mode feedback loop phase margin, both ranges (extracted core) | at least 45 deg | 95.25 deg | ss fast_range=1 | met | extracted core |
+| Residue output common mode 2 us after a supply ramp from zero, clocks running, both ranges (transistors) | at most 20 mV | 8.085 mV | ff fast_range=1 | met | extracted core |
+| Model interstage gain against the transistors at the same corner, both ranges | at most 0.2 % | 0.117 % | ss fast_range=0 | met | model |
 | Self-checking GEC bench around the model: failed checks | at most 0 | 0  | tt | met | logic |
 | GEC reset test in Icarus: outputs unknown after reset | at most 0 | 0  | tt | met | logic |
 | GEC logic after the stock OpenROAD flow: worst setup slack at the slow corner, 5% derate | at least 0 ns | 31.28 ns | tt | met | logic (OpenROAD flow) |
 | GEC logic after the stock OpenROAD flow: worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.095 ns | tt | met | logic (OpenROAD flow) |
 | GEC logic after the stock OpenROAD flow: routing violations | at most 0 | 0  | tt | met | logic (OpenROAD flow) |
-| GEC gain estimate error after 2^22 samples (model) | at most 0.2 % | 0.01684 % | ss fast_range=1 | stretch, met | model |
-| SNDR with GEC less SNDR without it, interstage gain set to 3.85 (model) | at least 10 dB | 22.48 dB | ss fast_range=1 | stretch, met | model |
-| Worst voltage across any gate oxide or channel of the boosted path, 10% overrange input (transistors) | at most 1.5 V | 1.372 V | ff fast_range=1 | met | extracted core |
-| Largest residue magnitude before the backend's +-0.5 V clip, over the 64 conversions of the sine (transistors) | at most 500 mV | 382 mV | ss fast_range=1 | met | extracted core |
-| Largest residue magnitude before the backend's +-0.5 V clip on the core ramp, thresholds 25 mV off in turn (transistors) | at most 500 mV | 347.8 mV | ss fast_range=1 | met | extracted core |
-| Least time from the last D leaving 10-90% of VDD at the DAC drivers to DACEN at VDD/2, over every conversion; 0.2 ns covers the code inverter ahead of the N-side gates and half the DACEN edge (transistors) | at least 0.2 ns | 0.6779 ns | ff fast_range=1 | met | extracted core |
+| GEC gain estimate error after 2^22 samples (model) | at most 0.2 % | 0.01584 % | ss fast_range=1 | stretch, met | model |
+| SNDR with GEC less SNDR without it, interstage gain set to 3.85 (model) | at least 10 dB | 22.5 dB | ss fast_range=1 | stretch, met | model |
+| Worst voltage across any gate oxide or channel of the boosted path, 10% overrange input (transistors) | at most 1.5 V | 1.371 V | ff fast_range=1 | met | extracted core |
+| Largest residue magnitude before the backend's +-0.5 V clip, over the 64 conversions of the sine (transistors) | at most 500 mV | 378.3 mV | ss fast_range=1 | met | extracted core |
+| Largest residue magnitude before the backend's +-0.5 V clip on the core ramp, thresholds 25 mV off in turn (transistors) | at most 500 mV | 347.4 mV | ss fast_range=1 | met | extracted core |
+| Least time from the last D leaving 10-90% of VDD at the DAC drivers to DACEN at VDD/2, over every conversion; 0.2 ns covers the code inverter ahead of the N-side gates and half the DACEN edge (transistors) | at least 0.2 ns | 0.6798 ns | ff fast_range=1 | met | extracted core |
 | Second-stage current over tail current of the OTA with mismatch; the first-stage common-mode loop holds it near 0.47 (schematic) | 0.3 to 0.7 | 0.5834  | ff fast_range=0 sample 5 | met | schematic |
 | OTA input offset with mismatch, PH2 feedback factor at DC (schematic) | -2 to 2 mV | 2.167 mV | ff fast_range=1 sample 2 | missed | schematic |
-| Phase margin of the BCM replica loop in PH1, with the CMFB refresh capacitors on BCM, both ranges (extracted core, schematic bias) | at least 45 deg | 68.54 deg | ff fast_range=0 | met | extracted core |
-| Differential residue 2 us after a supply ramp from zero with the input at mid-scale, both ranges; 20 mV at the output is 5 mV at the input, the MDAC offset budget with margin (transistors) | at most 20 mV | 0.13 mV | ff fast_range=1 | met | extracted core |
+| Phase margin of the BCM replica loop in PH1, with the CMFB refresh capacitors on BCM, both ranges (extracted core, schematic bias) | at least 45 deg | 68.63 deg | ff fast_range=0 | met | extracted core |
+| Differential residue 2 us after a supply ramp from zero with the input at mid-scale, both ranges; 20 mV at the output is 5 mV at the input, the MDAC offset budget with margin (transistors) | at most 20 mV | 0.1213 mV | ff fast_range=1 | met | extracted core |
+
+The core ramp at ss_hot, from the same run:
+
+| Parameter | Limit | Worst | Where | Status | Source |
+|---|---|---|---|---|---|
+| Residue departure from a straight line within any flash segment, dither off, 128-sample ramp at 20 MS/s, ss at 1.08 V and 105 C (extracted core) | at most 0.5 mV | 0.1969 mV | ss_hot fast_range=1 | met | extracted core |
+| Interstage gain before GEC from the same ramp, fast range, ss at 1.08 V and 105 C (extracted core) | 3.85 to 4.02 | 4.008  | ss_hot fast_range=1 | met | extracted core |
 
 ## Plots
 
@@ -68,29 +76,29 @@ Worst value over the corners, ranges and mismatch samples that each row names.
 
 | Row | Where | Value | Source |
 |---|---|---|---|
-| stage_typical | tt fast_range=1 | 73.22 dB | extracted core |
-| stage_typical | tt fast_range=0 | 83.308 dB | extracted core |
-| stage_corners | tt fast_range=1 | 73.22 dB | extracted core |
-| stage_corners | tt fast_range=0 | 83.308 dB | extracted core |
-| stage_corners | ss fast_range=1 | 63.032 dB | extracted core |
-| stage_corners | ss fast_range=0 | 74.653 dB | extracted core |
-| stage_corners | ff fast_range=1 | 75.043 dB | extracted core |
-| stage_corners | ff fast_range=0 | 83.52 dB | extracted core |
+| stage_typical | tt fast_range=1 | 71.436 dB | extracted core |
+| stage_typical | tt fast_range=0 | 81.354 dB | extracted core |
+| stage_corners | tt fast_range=1 | 71.436 dB | extracted core |
+| stage_corners | tt fast_range=0 | 81.354 dB | extracted core |
+| stage_corners | ss fast_range=1 | 70.988 dB | extracted core |
+| stage_corners | ss fast_range=0 | 82.528 dB | extracted core |
+| stage_corners | ff fast_range=1 | 71.648 dB | extracted core |
+| stage_corners | ff fast_range=0 | 80.558 dB | extracted core |
 | interstage_gain | tt fast_range=1 | 3.9973  | extracted core |
 | interstage_gain | tt fast_range=0 | 3.9973  | extracted core |
-| interstage_gain | ss fast_range=1 | 4.0033  | extracted core |
-| interstage_gain | ss fast_range=0 | 3.9949  | extracted core |
+| interstage_gain | ss fast_range=1 | 4.0027  | extracted core |
+| interstage_gain | ss fast_range=0 | 3.995  | extracted core |
 | interstage_gain | ff fast_range=1 | 3.9924  | extracted core |
-| interstage_gain | ff fast_range=0 | 3.9956  | extracted core |
-| residue_linearity | tt fast_range=1 | 0.034205 mV | extracted core |
-| residue_linearity | ss fast_range=1 | 0.44378 mV | extracted core |
-| residue_linearity | ff fast_range=1 | 0.018346 mV | extracted core |
-| ota_phase_margin | tt fast_range=1 | 72.513 deg | extracted core |
-| ota_phase_margin | tt fast_range=0 | 64.3 deg | extracted core |
-| ota_phase_margin | ss fast_range=1 | 74.934 deg | extracted core |
-| ota_phase_margin | ss fast_range=0 | 64.382 deg | extracted core |
-| ota_phase_margin | ff fast_range=1 | 65.429 deg | extracted core |
-| ota_phase_margin | ff fast_range=0 | 62.019 deg | extracted core |
+| interstage_gain | ff fast_range=0 | 3.9957  | extracted core |
+| residue_linearity | tt fast_range=1 | 0.034826 mV | extracted core |
+| residue_linearity | ss fast_range=1 | 0.41603 mV | extracted core |
+| residue_linearity | ff fast_range=1 | 0.017557 mV | extracted core |
+| ota_phase_margin | tt fast_range=1 | 72.369 deg | extracted core |
+| ota_phase_margin | tt fast_range=0 | 64.188 deg | extracted core |
+| ota_phase_margin | ss fast_range=1 | 74.755 deg | extracted core |
+| ota_phase_margin | ss fast_range=0 | 64.249 deg | extracted core |
+| ota_phase_margin | ff fast_range=1 | 65.286 deg | extracted core |
+| ota_phase_margin | ff fast_range=0 | 61.908 deg | extracted core |
 | flash_threshold | tt fast_range=1 sample 1 | 9 mV | schematic |
 | flash_threshold | tt fast_range=1 sample 2 | 7 mV | schematic |
 | flash_threshold | tt fast_range=1 sample 3 | 8 mV | schematic |
@@ -121,64 +129,64 @@ Worst value over the corners, ranges and mismatch samples that each row names.
 | flash_threshold | ff fast_range=0 sample 3 | 8 mV | schematic |
 | flash_threshold | ff fast_range=0 sample 4 | 5 mV | schematic |
 | flash_threshold | ff fast_range=0 sample 5 | 9 mV | schematic |
-| input_noise | tt fast_range=1 temp=105 | 165.94 uV | extracted core |
-| input_noise | tt fast_range=0 temp=105 | 165.18 uV | extracted core |
-| input_noise | ss fast_range=1 temp=105 | 158.1 uV | extracted core |
-| input_noise | ss fast_range=0 temp=105 | 157.48 uV | extracted core |
-| input_noise | ff fast_range=1 temp=105 | 176.16 uV | extracted core |
-| input_noise | ff fast_range=0 temp=105 | 175.24 uV | extracted core |
-| power_fast | tt fast_range=1 | 4.1024 mW | extracted core |
-| power_slow | tt fast_range=0 | 1.1229 mW | extracted core |
-| sndr | ss fast_range=1 | 66.85 dB | schematic |
-| cm_phase_margin | tt fast_range=1 | 104.12 deg | extracted core |
+| input_noise | tt fast_range=1 temp=105 | 165.75 uV | extracted core |
+| input_noise | tt fast_range=0 temp=105 | 165 uV | extracted core |
+| input_noise | ss fast_range=1 temp=105 | 157.69 uV | extracted core |
+| input_noise | ss fast_range=0 temp=105 | 157.07 uV | extracted core |
+| input_noise | ff fast_range=1 temp=105 | 176.05 uV | extracted core |
+| input_noise | ff fast_range=0 temp=105 | 175.14 uV | extracted core |
+| power_fast | tt fast_range=1 | 4.1068 mW | extracted core |
+| power_slow | tt fast_range=0 | 1.124 mW | extracted core |
+| sndr | ss fast_range=1 | 66.862 dB | schematic |
+| cm_phase_margin | tt fast_range=1 | 104.15 deg | extracted core |
 | cm_phase_margin | tt fast_range=0 | 106.71 deg | extracted core |
-| cm_phase_margin | ss fast_range=1 | 95.187 deg | extracted core |
-| cm_phase_margin | ss fast_range=0 | 99.233 deg | extracted core |
-| cm_phase_margin | ff fast_range=1 | 107.44 deg | extracted core |
-| cm_phase_margin | ff fast_range=0 | 108.91 deg | extracted core |
-| startup | tt fast_range=1 | 4.1226 mV | extracted core |
-| startup | tt fast_range=0 | 1.6424 mV | extracted core |
-| startup | ss fast_range=1 | 0.16287 mV | extracted core |
-| startup | ss fast_range=0 | 1.2122 mV | extracted core |
-| startup | ff fast_range=1 | 7.7335 mV | extracted core |
-| startup | ff fast_range=0 | 2.5444 mV | extracted core |
-| model_gain | tt fast_range=1 | 0.03201 % | schematic |
-| model_gain | tt fast_range=0 | 0.044714 % | schematic |
-| model_gain | ss fast_range=1 | 0.07246 % | schematic |
-| model_gain | ss fast_range=0 | 0.11908 % | schematic |
-| model_gain | ff fast_range=1 | 0.053732 % | schematic |
-| model_gain | ff fast_range=0 | 0.062659 % | schematic |
+| cm_phase_margin | ss fast_range=1 | 95.247 deg | extracted core |
+| cm_phase_margin | ss fast_range=0 | 99.275 deg | extracted core |
+| cm_phase_margin | ff fast_range=1 | 107.46 deg | extracted core |
+| cm_phase_margin | ff fast_range=0 | 108.9 deg | extracted core |
+| startup | tt fast_range=1 | 4.3476 mV | extracted core |
+| startup | tt fast_range=0 | 1.7449 mV | extracted core |
+| startup | ss fast_range=1 | 0.41875 mV | extracted core |
+| startup | ss fast_range=0 | 1.2497 mV | extracted core |
+| startup | ff fast_range=1 | 8.0853 mV | extracted core |
+| startup | ff fast_range=0 | 2.7572 mV | extracted core |
+| model_gain | tt fast_range=1 | 0.032032 % | schematic |
+| model_gain | tt fast_range=0 | 0.044155 % | schematic |
+| model_gain | ss fast_range=1 | 0.060193 % | schematic |
+| model_gain | ss fast_range=0 | 0.11701 % | schematic |
+| model_gain | ff fast_range=1 | 0.045986 % | schematic |
+| model_gain | ff fast_range=0 | 0.061661 % | schematic |
 | gec_bench | tt | 0  | configured |
 | gec_reset | tt | 0  | configured |
 | gec_setup_slack | tt | 31.283 ns | configured |
 | gec_hold_slack | tt | 0.095 ns | configured |
 | gec_routing | tt | 0  | configured |
-| gec_estimate | ss fast_range=1 | 0.016841 % | schematic |
-| gec_benefit | ss fast_range=1 | 22.475 dB | schematic |
-| device_stress | tt fast_range=1 | 1.2407 V | extracted core |
-| device_stress | tt fast_range=0 | 1.2418 V | extracted core |
-| device_stress | ss fast_range=1 | 1.2579 V | extracted core |
-| device_stress | ss fast_range=0 | 1.2597 V | extracted core |
-| device_stress | ff fast_range=1 | 1.3716 V | extracted core |
-| device_stress | ff fast_range=0 | 1.3715 V | extracted core |
-| stage_peak_residue | tt fast_range=1 | 378.5 mV | extracted core |
-| stage_peak_residue | tt fast_range=0 | 375.45 mV | extracted core |
-| stage_peak_residue | ss fast_range=1 | 382 mV | extracted core |
-| stage_peak_residue | ss fast_range=0 | 375.75 mV | extracted core |
-| stage_peak_residue | ff fast_range=1 | 375.81 mV | extracted core |
-| stage_peak_residue | ff fast_range=0 | 374.24 mV | extracted core |
-| ramp_peak_residue | tt fast_range=1 | 346.88 mV | extracted core |
-| ramp_peak_residue | tt fast_range=0 | 337.37 mV | extracted core |
-| ramp_peak_residue | ss fast_range=1 | 347.78 mV | extracted core |
-| ramp_peak_residue | ss fast_range=0 | 337.07 mV | extracted core |
-| ramp_peak_residue | ff fast_range=1 | 346.45 mV | extracted core |
-| ramp_peak_residue | ff fast_range=0 | 337.25 mV | extracted core |
-| code_margin | tt fast_range=1 | 0.7978 ns | extracted core |
-| code_margin | tt fast_range=0 | 1.4439 ns | extracted core |
-| code_margin | ss fast_range=1 | 0.99962 ns | extracted core |
-| code_margin | ss fast_range=0 | 1.3419 ns | extracted core |
-| code_margin | ff fast_range=1 | 0.67793 ns | extracted core |
-| code_margin | ff fast_range=0 | 1.207 ns | extracted core |
+| gec_estimate | ss fast_range=1 | 0.015842 % | schematic |
+| gec_benefit | ss fast_range=1 | 22.495 dB | schematic |
+| device_stress | tt fast_range=1 | 1.2397 V | extracted core |
+| device_stress | tt fast_range=0 | 1.2397 V | extracted core |
+| device_stress | ss fast_range=1 | 1.2389 V | extracted core |
+| device_stress | ss fast_range=0 | 1.2545 V | extracted core |
+| device_stress | ff fast_range=1 | 1.3707 V | extracted core |
+| device_stress | ff fast_range=0 | 1.3702 V | extracted core |
+| stage_peak_residue | tt fast_range=1 | 377.1 mV | extracted core |
+| stage_peak_residue | tt fast_range=0 | 375.19 mV | extracted core |
+| stage_peak_residue | ss fast_range=1 | 378.34 mV | extracted core |
+| stage_peak_residue | ss fast_range=0 | 375.16 mV | extracted core |
+| stage_peak_residue | ff fast_range=1 | 375.17 mV | extracted core |
+| stage_peak_residue | ff fast_range=0 | 374 mV | extracted core |
+| ramp_peak_residue | tt fast_range=1 | 346.84 mV | extracted core |
+| ramp_peak_residue | tt fast_range=0 | 337.35 mV | extracted core |
+| ramp_peak_residue | ss fast_range=1 | 347.43 mV | extracted core |
+| ramp_peak_residue | ss fast_range=0 | 337.05 mV | extracted core |
+| ramp_peak_residue | ff fast_range=1 | 346.41 mV | extracted core |
+| ramp_peak_residue | ff fast_range=0 | 337.23 mV | extracted core |
+| code_margin | tt fast_range=1 | 0.79966 ns | extracted core |
+| code_margin | tt fast_range=0 | 1.4474 ns | extracted core |
+| code_margin | ss fast_range=1 | 0.99211 ns | extracted core |
+| code_margin | ss fast_range=0 | 1.3368 ns | extracted core |
+| code_margin | ff fast_range=1 | 0.67976 ns | extracted core |
+| code_margin | ff fast_range=0 | 1.2057 ns | extracted core |
 | ota_stage2_current | tt fast_range=1 sample 1 | 0.52363  | schematic |
 | ota_stage2_current | tt fast_range=1 sample 2 | 0.53599  | schematic |
 | ota_stage2_current | tt fast_range=1 sample 3 | 0.50178  | schematic |
@@ -239,15 +247,17 @@ Worst value over the corners, ranges and mismatch samples that each row names.
 | ota_offset | ff fast_range=0 sample 3 | 0.2016 mV | schematic |
 | ota_offset | ff fast_range=0 sample 4 | -0.87732 mV | schematic |
 | ota_offset | ff fast_range=0 sample 5 | 0.054864 mV | schematic |
-| replica_phase_margin | tt fast_range=1 | 72.755 deg | extracted core |
-| replica_phase_margin | tt fast_range=0 | 70.15 deg | extracted core |
-| replica_phase_margin | ss fast_range=1 | 75.239 deg | extracted core |
-| replica_phase_margin | ss fast_range=0 | 72.59 deg | extracted core |
-| replica_phase_margin | ff fast_range=1 | 69.331 deg | extracted core |
-| replica_phase_margin | ff fast_range=0 | 68.539 deg | extracted core |
-| startup_differential | tt fast_range=1 | 0.098613 mV | extracted core |
-| startup_differential | tt fast_range=0 | 0.049684 mV | extracted core |
-| startup_differential | ss fast_range=1 | 0.019361 mV | extracted core |
-| startup_differential | ss fast_range=0 | 0.025642 mV | extracted core |
-| startup_differential | ff fast_range=1 | 0.12996 mV | extracted core |
-| startup_differential | ff fast_range=0 | 0.09901 mV | extracted core |
+| replica_phase_margin | tt fast_range=1 | 72.821 deg | extracted core |
+| replica_phase_margin | tt fast_range=0 | 70.232 deg | extracted core |
+| replica_phase_margin | ss fast_range=1 | 75.286 deg | extracted core |
+| replica_phase_margin | ss fast_range=0 | 72.649 deg | extracted core |
+| replica_phase_margin | ff fast_range=1 | 69.41 deg | extracted core |
+| replica_phase_margin | ff fast_range=0 | 68.632 deg | extracted core |
+| startup_differential | tt fast_range=1 | 0.097548 mV | extracted core |
+| startup_differential | tt fast_range=0 | 0.050631 mV | extracted core |
+| startup_differential | ss fast_range=1 | 0.0054916 mV | extracted core |
+| startup_differential | ss fast_range=0 | 0.021598 mV | extracted core |
+| startup_differential | ff fast_range=1 | 0.1213 mV | extracted core |
+| startup_differential | ff fast_range=0 | 0.091714 mV | extracted core |
+| residue_linearity | ss_hot fast_range=1 | 0.19689 mV | extracted core |
+| interstage_gain | ss_hot fast_range=1 | 4.0084  | extracted core |

@@ -24,6 +24,8 @@ Run time follows PSP instances times time points, and the transistor-level bench
 
 The sum is about 550 CPU minutes, 69 minutes on 8 cores even if the runs packed without a gap, and the longest single run takes 31.5 minutes. The faults run after the rows, and the model fault reruns the model bench at ss fast (about 13 minutes) while the other cores are idle. The plan's table counted 300 to 430 CPU minutes; the whole-stage cycle costs about twice the plan's 12 to 18 s, because the forced LATCH time points and the drawn core's device capacitance add time points.
 
+The release that widened the Cf reset switches adds signoff/keivo_hot.toml, one core ramp at ss, 1.08 V, 105 C, on a core of its own beside the two other configurations. Its clean-clone CI took 87 minutes, 5246 s (`.ci/run` on a clean clone of commit 566f8ee): 69.9 minutes of rows of signoff/keivo.toml and 17.1 minutes of its faults, with the ss_hot ramp taking 30.1 minutes from the start. The stage runs took 26.4 to 27.0 minutes fast and 33.4 to 34.6 slow, the ramp runs 26.4 to 31.1 fast and 17.7 to 22.8 slow, and the model fault reran the model bench at ss fast after the rows.
+
 ## Attempts
 
 1. Merged fingers (design note on the extracted core's fingers). The benches simulate the drawn core with its parallel fingers merged into m-fold instances, a third fewer MOS instances in the stage and the same circuit. Transient load time of a 12-cycle stage run fell from 273.6 to 236.6 s.

@@ -103,5 +103,5 @@ Every start-up run at the three crossings now meets its row. What failed at the 
 
 ## Core ramp, slow and hot
 
-A fourth crossing was found outside these runs: ss devices at 1.08 V and 105 C with the ss corner's wcs passives, where no transient bench had run. The core ramp there missed residue_linearity, 0.653 mV against 0.5 mV in the fast range, with a gain of 4.012 (`signoff run signoff/keivo_hot.toml`, extracted core; design note on the feedback reset). That crossing is no longer run only once: signoff/keivo_hot.toml runs the core ramp there in CI and judges residue_linearity and interstage_gain. With the Cf reset switches four times wider the ramp gives 0.197 mV and a gain of 4.008 there (`signoff sim signoff/keivo_hot.toml ramp --corner ss_hot --at fast_range=1`, extracted core).
+A fourth crossing was found outside these runs: ss devices at 1.08 V and 105 C with the ss corner's wcs passives, where no transient bench had run. The core ramp there missed residue_linearity, 0.653 mV against 0.5 mV in the fast range, with a gain of 4.012 (`signoff run signoff/keivo_hot.toml`, extracted core; design note on the feedback reset). That crossing is no longer run only once: signoff/keivo_hot.toml runs the core ramp there in CI and judges residue_linearity and interstage_gain. With the Cf reset switches four times wider the ramp gives 0.197 mV and a gain of 4.008 there (clean-clone CI run of commit 566f8ee, extracted core).
 

@@ -38,7 +38,13 @@ Results on the drawn core after the change (`signoff run signoff/mdac.toml` pass
 
 After the change the first sample of a segment no longer stands out at ss, 1.08 V, 105 C; the worst sample there is the last one of segment -3, at about +350 mV of residue. At ss, -40 C the first samples still lie 0.10 to 0.42 mV above their lines, and 0.15 mV of memory for a 500 mV step is left there, from a source not traced.
 
-The "before" figures at the locked corners are from the CI run of the previous release; the "after" ones from `signoff sim signoff/keivo_hot.toml ramp --corner ss_hot --at fast_range=1`, `signoff sim signoff/keivo.toml ramp --corner tt,ss,ff --at fast_range=1` and `signoff sim signoff/keivo.toml loop noise --corner tt,ss,ff`, extracted core. Every figure of every row after the change is in the README with its run.
+The "before" figures at ss_hot are from `signoff run signoff/keivo_hot.toml` on the old core, those at the locked corners from the CI run of the previous release; the "after" ones from the clean-clone CI run of commit 566f8ee, which gave the same values as the design runs (`signoff sim` of the ramp at ss_hot and at tt, ss and ff fast, and of the loop and noise benches). Every figure of every row after the change is in the README with that run.
+
+## Whole stage
+
+The stage bench's fast-range figures moved with the change, from 73.22 / 63.03 / 75.04 dB to 71.44 / 70.99 / 71.65 dB at tt / ss / ff (CI run of commit 566f8ee). The old core in the same deck at tt and ss gave 73.22 and 63.03 dB again (scratch configuration with the old schematic and extraction), with the same codes and dither bits as the new records. In both, the first recorded sample carries most of the error, since the deck starts its sine about 0.5 ns before it is taken (listed in `signoff/pending`). Its fit error went from -0.50 to +0.63 mV at tt and from -1.66 to +0.55 mV at ss. Without it the records give 82.31 and 82.38 dB at tt, 73.55 and 75.12 dB at ss (old and new).
+
+The new residues differ from the old ones mainly by a term in phase with the input's slope, 5.2 mV at tt and 9.8 mV at ss at the residue, as if the MDAC sampled 52 ps and 98 ps later. PH1E falls at the same time to within 0.1 ps in both runs. The cause was not traced. The fit takes such a shift into its phase, and the flash-to-MDAC error it would add shows in no row: stage_peak_residue is 377.1 and 378.3 mV at tt and ss fast against 378.5 and 382.0 mV before.
 
 ## Coverage
 
