@@ -132,10 +132,10 @@ xdither_hold_n dither_plate_n DITHER_HOLD VCM VSS sg13_lv_nmos w=3u l=1u ad=0.87
 * open-loop OTA output in PH1 never reaches the residue. The reset must bring the
 * plate from the last residue back to VCM within PH1: at ss, 1.08 V and 105 C a 4 um
 * device left 0.15% of it on Cf, so it is four fingers of 4 um.
-xreset_p feedback_plate_p PH1 VCM VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.48p as=2.32p pd=25.74u ps=17.16u ; weakest at ss hot
+xreset_p feedback_plate_p PH1 VCM VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.48p as=2.32p pd=25.74u ps=17.16u
 xseries_n_p feedback_plate_p PH2 FBP VSS sg13_lv_nmos w=30u l=0.5u ad=8.7p as=8.7p pd=60.58u ps=60.58u ; 0.5 um length carries the mid-rail output at ss
 xseries_p_p feedback_plate_p PH2B FBP VDD sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xreset_n feedback_plate_n PH1 VCM VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.48p as=2.32p pd=25.74u ps=17.16u ; weakest at ss hot
+xreset_n feedback_plate_n PH1 VCM VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.48p as=2.32p pd=25.74u ps=17.16u
 xseries_n_n feedback_plate_n PH2 FBN VSS sg13_lv_nmos w=30u l=0.5u ad=8.7p as=8.7p pd=60.58u ps=60.58u ; 0.5 um length carries the mid-rail output at ss
 xseries_p_n feedback_plate_n PH2B FBN VDD sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 

@@ -108,12 +108,14 @@ def performance_table(specs, measured):
     return lines, missing
 
 
-def corner_table(specs, measured):
+def corner_table(tables):
+    """One table of every figure of the (specs, measured) pairs, in their order."""
     lines = ["| Row | Where | Value | Source |", "|---|---|---|---|"]
-    for spec in specs:
-        for where, value, unit, netlist in measured.get(spec["name"], []):
-            label = "extracted core" if spec["figure"].split(".")[0] in EXTRACTED_CORE else netlist
-            lines.append(f"| {spec['name']} | {where} | {value:.5g} {unit} | {label} |")
+    for specs, measured in tables:
+        for spec in specs:
+            for where, value, unit, netlist in measured.get(spec["name"], []):
+                label = "extracted core" if spec["figure"].split(".")[0] in EXTRACTED_CORE else netlist
+                lines.append(f"| {spec['name']} | {where} | {value:.5g} {unit} | {label} |")
     return lines
 
 
@@ -259,16 +261,14 @@ def build(folder, run, doc, others=()):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    specs = rows(configuration(folder))
-    measured = values(folder)
-    performance, missing = performance_table(specs, measured)
-    extra = []
-    for other in others:
-        other_specs = rows(configuration(other))
-        other_measured = values(other)
-        lines, other_missing = performance_table(other_specs, other_measured)
-        extra.append((other_specs, other_measured, lines))
-        missing += other_missing
+    tables = [(rows(configuration(path)), values(path)) for path in (folder, *others)]
+    performance, missing = [], []
+    for path, (specs, measured) in zip((folder, *others), tables):
+        lines, not_measured = performance_table(specs, measured)
+        if path is not folder:
+            lines = [f"Rows of signoff/{path.name}.toml, from the same run:", "", *lines]
+        performance += [*lines, ""]
+        missing += not_measured
     plot_ramp(folder, doc / "datasheet-ramp.png", pyplot)
     plot_stage(folder, doc / "datasheet-stage.png", pyplot)
     plot_model(folder, doc / "datasheet-model.png", pyplot)
@@ -307,10 +307,7 @@ def build(folder, run, doc, others=()):
         "Worst value over the corners, ranges and mismatch samples that each row names.",
         "",
         *performance,
-        "",
     ]
-    for _, _, lines in extra:
-        text += ["The core ramp at ss_hot, from the same run:", "", *lines, ""]
     if missing:
         text += [f"Not measured in this run: {', '.join(missing)}.", ""]
     text += [
@@ -328,8 +325,7 @@ def build(folder, run, doc, others=()):
         "",
         "## Every figure by corner",
         "",
-        *corner_table(specs, measured),
-        *[line for other_specs, other_measured, _ in extra for line in corner_table(other_specs, other_measured)[2:]],
+        *corner_table(tables),
         "",
     ]
     (doc / "datasheet.md").write_text("\n".join(text))

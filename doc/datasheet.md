@@ -53,7 +53,7 @@ Worst value over the corners, ranges and mismatch samples that each row names.
 | Phase margin of the BCM replica loop in PH1, with the CMFB refresh capacitors on BCM, both ranges (extracted core, schematic bias) | at least 45 deg | 68.63 deg | ff fast_range=0 | met | extracted core |
 | Differential residue 2 us after a supply ramp from zero with the input at mid-scale, both ranges; 20 mV at the output is 5 mV at the input, the MDAC offset budget with margin (transistors) | at most 20 mV | 0.1213 mV | ff fast_range=1 | met | extracted core |
 
-The core ramp at ss_hot, from the same run:
+Rows of signoff/keivo_hot.toml, from the same run:
 
 | Parameter | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
