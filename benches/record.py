@@ -4,7 +4,8 @@ import numpy as np
 
 from sndr import RecordError
 
-# The next stage samples on its own early phase, 0.3 ns ahead of the end of PH2.
+# The residue is read 0.3 ns before PH2 falls, the latest moment at which the
+# next stage may take it (the README's ports table).
 LEAD = 0.3e-9
 
 
@@ -24,10 +25,10 @@ def conversions(data, vdd, count, code_names, residue_pair, dither=None, enable=
                 phases=("v(xdut.ph1e)", "v(xdut.ph2)")):
     """The last `count` conversions: code k, dither bit r and residue.
 
-    A conversion ends at the falling edge of PH2. The next stage samples the
-    residue `lead` seconds before it, on its own early phase, while the code is
-    held. Its dither bit is the one latched when the sample was taken, at the
-    falling edge of PH1E in the same cycle.
+    A conversion ends at the falling edge of PH2. The residue and the code are
+    read `lead` seconds before it, where the next stage takes the residue. Its
+    dither bit is the one latched when the sample was taken, at the falling
+    edge of PH1E in the same cycle.
     """
     time = data["time"]
     early, second = phases

@@ -299,6 +299,9 @@ def build(folder, run, doc, others=()):
         "| Sample rate | 20 MS/s (FAST high) or 5 MS/s (FAST low) |",
         "| Full scale | 1.0 Vpp differential around VCM = 0.55 V |",
         "| References | REFP 0.80 V, REFN 0.30 V, VCMI 0.25 V, IREF 10 uA |",
+        "| Residue sampling | The next stage takes OUTP, OUTN at least 0.3 ns before the 50% point of PH2's fall; "
+        "a sample at the fall reads the gain several percent high. PH2 is the amplify phase, which ends a few "
+        "tenths of a ns after the rising CLK edge; the README's ports table gives that delay at each corner |",
         "| Corners | tt (1.2 V, 27 C), ss (1.08 V, -40 C, wcs passives), ff (1.32 V, 105 C, bcs passives) |",
         "| Further corner of the core ramp | ss_hot (ss devices, 1.08 V, 105 C, wcs passives) |",
         "",

@@ -316,6 +316,12 @@ a run or by the netlist.
      - The chosen settings give the same codes and residues as a
        tight-tolerance reference in each range.
      - The recorded comparison in the design note on the LATCH time step.
+   * - C12
+     - The ports table called the residue valid at PH2's end, where the core
+       ramp reads the gain several percent high.
+     - hazard
+     - README and datasheet: sample at least 0.3 ns before PH2 falls.
+     - Benches' read point.
 
 Review of the second changed plan
 ---------------------------------

@@ -40,7 +40,7 @@ The residue is `Vres = G (Vin - k Vref/4 - r Vref/16)` with k = (comparators hig
 | DITHER, DITHER_EN | in | Dither bit and enable, latched while PH1 is high; a bit launched at the rising CLK edge belongs to the sample taken in that cycle |
 | REFP, REFN, VCM, VCMI | in | 0.80 V, 0.30 V, 0.55 V, 0.25 V |
 | IREF | in | 10 uA into the bias generator |
-| OUTP, OUTN | out | Residue, valid at the end of PH2 |
+| OUTP, OUTN | out | Residue. The next stage must take it at least 0.3 ns before the 50% point of PH2's fall, where the stage, ramp and start-up benches read it; a sample at the fall reads the gain several percent high (design note on the residue at the end of PH2). PH2 falls 0.37 ns after the 50% point of the rising CLK edge at ff, the earliest corner, 0.46 ns at tt and 0.64 ns at ss (stage bench records of both ranges in `.ci/run` on a clean clone of 566f8ee, clock source with 100 ps edges through 50 ohm) |
 | D0..D7 | out | Thermometer code, latched; Dm is high above threshold m (-437.5 mV for D0 up to +437.5 mV for D7) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -48,7 +48,7 @@ The references and IREF are made from VDD on the chip and must never stand above
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 566f8ee on 2026-12-21 (87 minutes on 8 cores), which differs from this release only in documents and the pending list. "Extracted" means the MDAC core is its Magic extraction (fingers merged into multiplied instances) and the other cells are schematics with junction areas and wire estimates; "schematic" means every cell is a schematic; "model" is the real-number stage and "logic" the GEC logic. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 105 C, bcs passives), and ss_hot (ss devices, 1.08 V, 105 C, wcs passives) for the core ramp; noise is at 105 C, as its row asks. The noise figure is an estimate from .noise on the extracted core plus the sampled kT/C terms, not a transient noise result, and the stage figures are noiseless, since devices are silent in transient. The datasheet (`doc/datasheet.md`) lists every value of the same run by corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 566f8ee on 2026-12-21 (87 minutes on 8 cores), which differs from this release in documents, the pending list, the datasheet generator and comments, not in any circuit, bench deck or limit. "Extracted" means the MDAC core is its Magic extraction (fingers merged into multiplied instances) and the other cells are schematics with junction areas and wire estimates; "schematic" means every cell is a schematic; "model" is the real-number stage and "logic" the GEC logic. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 105 C, bcs passives), and ss_hot (ss devices, 1.08 V, 105 C, wcs passives) for the core ramp; noise is at 105 C, as its row asks. The noise figure is an estimate from .noise on the extracted core plus the sampled kT/C terms, not a transient noise result, and the stage figures are noiseless, since devices are silent in transient. The datasheet (`doc/datasheet.md`) lists every value of the same run by corner.
 
 | Row | Limit | Figures, tt / ss / ff | Source |
 |---|---|---|---|
